@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile  Lyntap builds, benches and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/lyntap.toml
+JOBS    ?= $(shell nproc)
+export TMPDIR := /tmp
+
+.PHONY: all ctrl gmid sizing sim pytest signoff test pending clean
+
+all: ctrl
+
+# ============================================================================
+# Control netlist
+# ============================================================================
+# The gate netlist is committed as cells/lyntap_ctrl.spice; this rebuilds it.
+
+build/ctrl/lyntap_ctrl.json: rtl/lyntap_ctrl.sv scripts/ctrl_synth.ys
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -s scripts/ctrl_synth.ys
+
+ctrl: build/ctrl/lyntap_ctrl.json scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/lyntap_ctrl.json cells/lyntap_ctrl.spice
+
+# ============================================================================
+# Sizing
+# ============================================================================
+
+gmid:
+	$(PYTHON) sizing/gmid_sweep.py
+
+sizing: gmid
+	$(PYTHON) sizing/first_cut.py
+
+# ============================================================================
+# Simulation and sign-off
+# ============================================================================
+
+sim:
+	$(SIGNOFF) sim $(CONFIG) route settle wakeup quiescent stability boost --corner typical -j $(JOBS)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+test: pytest signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* wakeup.sp  wake-up from power-down to the pad settling
+* ----------------------------------------------------------------------------
+* Reset is released with pd asserted, so the tap stays down and the clock
+* gate stays shut. pd then falls, and the burst starting at 2 us clears
+* pd_ana on its first edge and closes channel 0 on the next.
+
+.param vdd=1.2 cload=20p
+.param v0={vdd-0.65} v1=0.20 v2=0.30 v3=0.10
+.include tap.inc
+
+* node levels
+vsrc0   src0  0     {v0}
+vsrc1   src1  0     {v1}
+vsrc2   src2  0     {v2}
+vsrc3   src3  0     {v3}
+
+* control sequence
+vrst    rst_src  0  pwl(0 0 0.2u 0 0.201u {vdd})
+vpd     pd_src   0  pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vsel0   sel0_src 0  0
+vsel1   sel1_src 0  0
+vclk    clk_src  0  pulse(0 {vdd} 2u 0.2n 0.2n 9.8n 20n 5)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pad) v(xdut.vbp)
+tran 2n 45u
+wrdata wakeup.txt v(pad) v(xdut.vbp)
+.endc
+.end

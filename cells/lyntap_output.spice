@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* lyntap_output.spice  NMOS second stage with Miller compensation
+* ----------------------------------------------------------------------------
+
+.subckt lyntap_output out1 out vbp pd_ana vdd vss
+
+* driver
+xm6     out   out1  vss   vss sg13_lv_nmos w=16u   l=0.5u  $ W/L 32 at 8 uA: V_GS near V_GS3 of the load, 80 fF on out1
+
+* load, eight units of the vbp mirror
+xm7a    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ unit 4/2 of lyntap_bias, 1 uA each
+xm7b    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xm7c    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xm7d    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xm7e    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xm7f    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xm7g    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xm7h    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+
+* Miller network
+xrz     out1  comp  vss       rppd         w=0.5u  l=12.5u b=0 $ 6.5 kOhm near 1/g_m6, moves the zero into the left half plane
+xcc1    comp  out             cap_cmim     w=46.5u l=46.5u     $ 3.25 pF, half of C_c; bottom plate on out, the low-impedance side
+xcc2    comp  out             cap_cmim     w=46.5u l=46.5u     $ second equal unit
+
+* power-down clamp
+xmpd    out1  pd_ana vss  vss sg13_lv_nmos w=0.3u  l=0.5u  $ long, so its leakage at 125 C is far below the first-stage current
+
+* wire loads
+cout1   out1  vss   20f                                     $ estimated out1 wiring between the stages
+ccomp   comp  vss   15f                                     $ estimated wiring between R_z and C_c
+
+.ends lyntap_output

@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  settling, phase margin and DC error
+# ----------------------------------------------------------------------------
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure.dc_error import errors_at, worst
+from measure.margin import phase_margin
+from measure.settle import settling_time
+from measure.table import MeasureError, read
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "measure"
+
+
+def run(module, *args):
+    return subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# ============================================================================
+# settling
+# ============================================================================
+
+def exponential(tau=1e-6, start=2e-6, stop=30e-6, step=0.3):
+    time = np.linspace(0, stop, 30001)
+    value = 0.1 + step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, value
+
+
+def test_settling_of_an_exponential():
+    time, value = exponential()
+    # 0.3 V into a 1 mV band takes ln(300) time constants
+    assert settling_time(time, value, 2e-6, band=1e-3) == pytest.approx(np.log(300) * 1e-6, rel=2e-3)
+
+
+def test_settling_doubles_with_tau():
+    fast = settling_time(*exponential(tau=1e-6), 2e-6, band=1e-3)
+    slow = settling_time(*exponential(tau=2e-6, stop=60e-6), 2e-6, band=1e-3)
+    assert slow / fast == pytest.approx(2, rel=1e-2)
+
+
+def test_settling_falling_step_is_the_same():
+    time, value = exponential()
+    assert settling_time(time, 0.5 - value, 2e-6, band=1e-3) == pytest.approx(np.log(300) * 1e-6, rel=2e-3)
+
+
+def test_settling_takes_the_last_exit():
+    time, value = exponential()
+    value = value.copy()
+    value[(time > 15e-6) & (time < 15.5e-6)] += 5e-3
+    assert settling_time(time, value, 2e-6, band=1e-3) == pytest.approx(13.5e-6, abs=2e-8)
+
+
+def test_settling_by_share():
+    time, value = exponential()
+    # 1 % of the final 0.4 V is 4 mV: ln(0.3 / 4e-3) time constants
+    assert settling_time(time, value, 2e-6, share=0.01) == pytest.approx(np.log(75) * 1e-6, rel=2e-3)
+
+
+def test_unsettled_run_fails():
+    time, value = exponential(tau=10e-6)
+    with pytest.raises(MeasureError):
+        settling_time(time, value, 2e-6, band=1e-3, settled_for=2e-6)
+
+
+def test_start_outside_the_run_fails():
+    time, value = exponential()
+    with pytest.raises(MeasureError):
+        settling_time(time, value, 40e-6, band=1e-3)
+
+
+# ============================================================================
+# phase margin
+# ============================================================================
+
+def two_pole(dc=1000.0, first=1e3, second=1e6, points=2001):
+    frequency = np.logspace(0, 9, points)
+    s = 1j * frequency
+    loop = dc / ((1 + s / first) * (1 + s / second))
+    return frequency, loop.real, loop.imag
+
+
+def test_margin_of_two_poles():
+    # crossing near 786 kHz, where the second pole adds 38.2 degrees
+    frequency, real, imag = two_pole()
+    margin, unity = phase_margin(frequency, real, imag)
+    expected = np.sqrt((np.sqrt(1 + 4 * (1000 * 1e3 / 1e6) ** 2) - 1) / 2) * 1e6
+    assert unity == pytest.approx(expected, rel=1e-3)
+    assert margin == pytest.approx(180 - 90 - np.degrees(np.arctan(expected / 1e6)) - np.degrees(np.arctan(expected / 1e3)) + 90, abs=0.1)
+
+
+def test_margin_falls_with_a_lower_second_pole():
+    high = phase_margin(*two_pole(second=2e6))[0]
+    low = phase_margin(*two_pole(second=0.5e6))[0]
+    assert high > low + 10
+
+
+def test_inverted_loop_fails():
+    frequency, real, imag = two_pole()
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -real, -imag)
+
+
+def test_loop_without_crossing_fails():
+    frequency, real, imag = two_pole(second=1e12)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency[:500], real[:500], imag[:500])
+
+
+# ============================================================================
+# DC error
+# ============================================================================
+
+def test_errors_at_levels():
+    source = np.linspace(0.05, 0.5, 46)
+    pad = source * 0.998 + 2e-3
+    found = errors_at(source, pad)
+    assert found == pytest.approx([2e-3 - 2e-4, 2e-3 - 6e-4, 2e-3 - 8.6e-4], abs=1e-9)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert worst([1e-3, -5e-3, 4e-3]) == -5e-3
+    assert worst([4e-3, -5e-3, 1e-3]) == -5e-3
+    assert worst([-1e-3, 6e-3]) == 6e-3
+    assert worst([6e-3, -1e-3]) == 6e-3
+
+
+def test_level_outside_sweep_fails():
+    with pytest.raises(MeasureError):
+        errors_at([0.2, 0.3, 0.4], [0.2, 0.3, 0.4])
+
+
+# ============================================================================
+# tables and command lines
+# ============================================================================
+
+def test_missing_table_fails(tmp_path):
+    result = run("settle", tmp_path / "none.txt", "--column", "v(pad)", "--start", "0", "--band", "1e-3", "--name", "x")
+    assert result.returncode != 0 and "x =" not in result.stdout
+
+
+def test_garbled_table_fails():
+    with pytest.raises(MeasureError):
+        read(CASES / "garbled.txt", ["time", "v(pad)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError):
+        read(CASES / "step.txt", ["time", "v(out)"])
+
+
+def test_settle_command_line():
+    result = run("settle", CASES / "step.txt", "--column", "v(pad)", "--start", "1e-6", "--band", "1e-3", "--name", "settle_us")
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("=")[1])
+    assert value == pytest.approx(np.log(300), rel=5e-3)
+
+
+def test_dc_error_command_line():
+    result = run("dc_error", CASES / "sweep.txt", "--source", "v(src)", "--pad", "v(pad)")
+    assert result.returncode == 0, result.stderr
+    assert "error_mv = -9" in result.stdout and "within_8mv = 0" in result.stdout
+
+
+def test_margin_command_line():
+    result = run("margin", CASES / "loop.txt", "--real", "t_re", "--imag", "t_im")
+    assert result.returncode == 0, result.stderr
+    assert "phase_margin_deg = " in result.stdout and "gbw_hz = " in result.stdout
