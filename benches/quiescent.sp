@@ -13,24 +13,26 @@ vsrc1   src1  0     {v1}
 vsrc2   src2  0     {v2}
 vsrc3   src3  0     {v3}
 
-* control sequence, free-running clock
-vrst    rst_src  0  pwl(0 0 0.2u 0 0.201u {vdd})
-vpd     pd_src   0  pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
+* control sequence; the clock runs in a burst to set the state, then
+* free-running from 10 us through the average
+vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
+vpd     pd_src   0  pwl(0 0 1u {vdd} 1.6u {vdd} 1.601u 0)
 vsel0   sel0_src 0  0
 vsel1   sel1_src 0  0
-vclk    clk_src  0  pulse(0 {vdd} 0.5u 0.2n 0.2n 9.8n 20n)
+vclk1   clk_src  ck1 pulse(0 {vdd} 2u 0.2n 0.2n 9.8n 20n 5)
+vclk2   ck1      0   pulse(0 {vdd} 10u  0.2n 0.2n 9.8n 20n)
 
 * control alone
-vddctrl vddctrl 0   {vdd}
+vddctrl vddctrl 0   pwl(0 0 1u {vdd})
 xctrl   clk   rst_n sel0  sel1  pd    cch0  cch1  cch2  cch3  cpd   vddctrl 0 lyntap_ctrl
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdd) i(vddctrl)
-tran 1n 16u
-meas tran idd_avg avg i(vdd) from=12u to=16u
-meas tran ctrl_avg avg i(vddctrl) from=12u to=16u
+tran 2n 12u
+meas tran idd_avg avg i(vdd) from=10.5u to=12u
+meas tran ctrl_avg avg i(vddctrl) from=10.5u to=12u
 let idd_ua = -1e6 * idd_avg
 let ctrl_ua = -1e6 * ctrl_avg
 print idd_ua ctrl_ua

@@ -15,30 +15,30 @@ vsrc2   src2  0     {v2}
 vsrc3   src3  0     {v3}
 
 * control sequence
-vrst    rst_src  0  pwl(0 0 0.2u 0 0.201u {vdd})
-vpd     pd_src   0  pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
-vsel0   sel0_src 0  pwl(0 0 10u 0 10.001u {vdd} 20u {vdd} 20.001u 0 30u 0 30.001u {vdd})
-vsel1   sel1_src 0  pwl(0 0 20u 0 20.001u {vdd})
+vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
+vpd     pd_src   0  pwl(0 0 1u {vdd} 1.6u {vdd} 1.601u 0)
+vsel0   sel0_src 0  pwl(0 0 12u 0 12.001u {vdd} 22u {vdd} 22.001u 0 32u 0 32.001u {vdd})
+vsel1   sel1_src 0  pwl(0 0 22u 0 22.001u {vdd})
 
 * four bursts in series, five cycles each
-vclk1   clk_src  ck1 pulse(0 {vdd} 0.5u  0.2n 0.2n 9.8n 20n 5)
-vclk2   ck1      ck2 pulse(0 {vdd} 10.1u 0.2n 0.2n 9.8n 20n 5)
-vclk3   ck2      ck3 pulse(0 {vdd} 20.1u 0.2n 0.2n 9.8n 20n 5)
-vclk4   ck3      0   pulse(0 {vdd} 30.1u 0.2n 0.2n 9.8n 20n 5)
+vclk1   clk_src  ck1 pulse(0 {vdd} 2u    0.2n 0.2n 9.8n 20n 5)
+vclk2   ck1      ck2 pulse(0 {vdd} 12.1u 0.2n 0.2n 9.8n 20n 5)
+vclk3   ck2      ck3 pulse(0 {vdd} 22.1u 0.2n 0.2n 9.8n 20n 5)
+vclk4   ck3      0   pulse(0 {vdd} 32.1u 0.2n 0.2n 9.8n 20n 5)
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(pad) v(in0) v(in1) v(in2) v(in3)
-tran 2n 40u
-meas tran pad0 find v(pad) at=9.9u
-meas tran pad1 find v(pad) at=19.9u
-meas tran pad2 find v(pad) at=29.9u
-meas tran pad3 find v(pad) at=39.9u
-meas tran node0 find v(in0) at=9.9u
-meas tran node1 find v(in1) at=19.9u
-meas tran node2 find v(in2) at=29.9u
-meas tran node3 find v(in3) at=39.9u
+tran 2n 42u
+meas tran pad0 find v(pad) at=11.9u
+meas tran pad1 find v(pad) at=21.9u
+meas tran pad2 find v(pad) at=31.9u
+meas tran pad3 find v(pad) at=41.9u
+meas tran node0 find v(in0) at=11.9u
+meas tran node1 find v(in1) at=21.9u
+meas tran node2 find v(in2) at=31.9u
+meas tran node3 find v(in3) at=41.9u
 let errors = vector(4)
 let errors[0] = abs(pad0 - node0)
 let errors[1] = abs(pad1 - node1)

@@ -14,11 +14,11 @@ vsrc2   src2  0     {v2}
 vsrc3   src3  0     {v3}
 
 * control sequence
-vrst    rst_src  0  pwl(0 0 0.2u 0 0.201u {vdd})
-vpd     pd_src   0  pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
+vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
+vpd     pd_src   0  pwl(0 0 1u {vdd} 1.6u {vdd} 1.601u 0)
 vsel0   sel0_src 0  0
 vsel1   sel1_src 0  0
-vclk    clk_src  0  pulse(0 {vdd} 0.5u 0.2n 0.2n 9.8n 20n 5)
+vclk    clk_src  0  pulse(0 {vdd} 2u 0.2n 0.2n 9.8n 20n 5)
 
 .options method=gear reltol=1e-4
 .control

@@ -1,7 +1,7 @@
 * wakeup.sp  wake-up from power-down to the pad settling
 * ----------------------------------------------------------------------------
 * Reset is released with pd asserted, so the tap stays down and the clock
-* gate stays shut. pd then falls, and the burst starting at 2 us clears
+* gate stays shut. pd then falls, and the burst starting at 3 us clears
 * pd_ana on its first edge and closes channel 0 on the next.
 
 .param vdd=1.2 cload=20p
@@ -15,11 +15,11 @@ vsrc2   src2  0     {v2}
 vsrc3   src3  0     {v3}
 
 * control sequence
-vrst    rst_src  0  pwl(0 0 0.2u 0 0.201u {vdd})
-vpd     pd_src   0  pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
+vpd     pd_src   0  pwl(0 0 1u {vdd} 2.5u {vdd} 2.501u 0)
 vsel0   sel0_src 0  0
 vsel1   sel1_src 0  0
-vclk    clk_src  0  pulse(0 {vdd} 2u 0.2n 0.2n 9.8n 20n 5)
+vclk    clk_src  0  pulse(0 {vdd} 3u 0.2n 0.2n 9.8n 20n 5)
 
 .options method=gear reltol=1e-4
 .control
@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pad) v(xdut.vbp)
-tran 2n 45u
+tran 2n 46u
 wrdata wakeup.txt v(pad) v(xdut.vbp)
 .endc
 .end

@@ -5,60 +5,114 @@
 .subckt lyntap_input inp inn out1 vbp pd_n vdd vss
 
 * tail
-xmtail  tail  vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ unit 4/2 from vbp: I_B
+xmtail  tail    vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ unit 4/2 from vbp: I_B
+
+* The main devices are drawn as eight 2.5 um fingers, the width of a sense
+* finger. Against one 20 um device a sense finger carried 27% of the main
+* current instead of 1/8, since a narrow lv PMOS in weak inversion carries
+* more current per um of width.
 
 * input pair, side 1 on inp
-xm1     out1  inp   tail  vdd sg13_lv_pmos w=20u   l=1u    ng=8 $ 20 um2 for 3 mV offset at 3 sigma, weak inversion at 0.4 uA
-xm1a    sense1 inp  tail  vdd sg13_lv_pmos w=2.5u  l=1u    $ sense finger, 1/8 of the main width
-xm1b    excess1 inp tail  vdd sg13_lv_pmos w=2.5u  l=1u    $ sense finger, 1/8 of the main width
+xm1     out1    inp     tail  vdd sg13_lv_pmos w=20u   l=1u  ng=8   $ 20 um2 for 3 mV offset at 3 sigma, weak inversion at 0.4 uA
+xm1a    sense1a inp     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ sense finger, 1/8 of xm1
+xm1b    sense1b inp     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ sense finger, 1/8 of xm1
 
 * input pair, side 2 on inn
-xm2     diode inn   tail  vdd sg13_lv_pmos w=20u   l=1u    ng=8 $ matches xm1
-xm2a    sense2 inn  tail  vdd sg13_lv_pmos w=2.5u  l=1u    $ matches xm1a
-xm2b    excess2 inn tail  vdd sg13_lv_pmos w=2.5u  l=1u    $ matches xm1b
+xm2     diode   inn     tail  vdd sg13_lv_pmos w=20u   l=1u  ng=8   $ matches xm1
+xm2a    sense2a inn     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ matches xm1a
+xm2b    sense2b inn     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ matches xm1b
 
 * mirror load
-xm3     diode diode vss   vss sg13_lv_nmos w=4u    l=10u   $ 40 um2, 1 uA per square like a 2/4 at 0.5 uA
-xm4     out1  diode vss   vss sg13_lv_nmos w=4u    l=10u   $ matches xm3
+xm3     diode   diode   vss   vss sg13_lv_nmos w=3u    l=12u        $ 36 um2 for offset, V_GS mid-window: 0.19 V at fast_hot, 0.33 V at slow_cold
+xm4     out1    diode   vss   vss sg13_lv_nmos w=3u    l=12u        $ matches xm3
 
 * copies of the sense currents
-xmcopy1 sense1 sense1 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit: load density at 50 nA, long and narrow for leakage
-xmcopy2 sense2 sense2 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
+xmc1a   sense1a sense1a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ long and narrow: at 50 nA its V_GS sits near V_GS3
+xmc1b   sense1b sense1b vss   vss sg13_lv_nmos w=0.5u  l=20u        $ matches xmc1a
+xmc2a   sense2a sense2a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ matches xmc1a
+xmc2b   sense2b sense2b vss   vss sg13_lv_nmos w=0.5u  l=20u        $ matches xmc1a
 
-* rectifiers, max(0, I1 - I2) and max(0, I2 - I1)
-xmsink1 excess1 sense2 vss vss sg13_lv_nmos w=0.5u l=13u   $ generator unit
-xmsink2 excess2 sense1 vss vss sg13_lv_nmos w=0.5u l=13u   $ generator unit
-xmdio1  excess1 excess1 vss vss sg13_lv_nmos w=0.5u l=20u  $ generator unit
-xmdio2  excess2 excess2 vss vss sg13_lv_nmos w=0.5u l=20u  $ generator unit
+* The side currents are compared in the PMOS domain. An NMOS excess diode
+* idles near zero V_GS, and its mirror leaks a few nA at fast_hot, which the
+* boost gain makes about 10% of I_B. An idle lv PMOS leaks about 90 times
+* less for the same W/L.
 
-* excess mirrors into the summing node, 1:3 each side
-xmsum1a sum   excess1 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
-xmsum1b sum   excess1 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
-xmsum1c sum   excess1 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
-xmsum2a sum   excess2 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
-xmsum2b sum   excess2 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
-xmsum2c sum   excess2 vss vss sg13_lv_nmos w=0.5u  l=20u   $ generator unit
+* copies into the PMOS domain
+xmt1    copy1   sense1b vss   vss sg13_lv_nmos w=0.5u  l=40u        $ twice the length of xmc1b: 0.6 of its current, saves idle current
+xmt2    copy2   sense2b vss   vss sg13_lv_nmos w=0.5u  l=40u        $ matches xmt1
+xmd1    copy1   copy1   vdd   vdd sg13_lv_pmos w=1u    l=16u        $ weak inversion at 30 nA
+xmd2    copy2   copy2   vdd   vdd sg13_lv_pmos w=1u    l=16u        $ matches xmd1
 
-* summing diode, two boost units
-xmdsum1 sum   sum   vdd   vdd sg13_lv_pmos w=1u    l=2u    $ boost unit, small for a fast gate line
-xmdsum2 sum   sum   vdd   vdd sg13_lv_pmos w=1u    l=2u    $ boost unit
+* Each gate line compares a 1:1 copy of its own side with a PMOS source
+* that can carry about 1.4 times the opposite side (1.38 to 1.56 over the
+* corners). At rest the source stays in triode, the gate line sits about
+* 60 mV below vdd and no boost flows. Mismatch and drain-voltage errors
+* below about 35% cannot turn a gate line on.
 
-* limiter, three tail units from vbp
-xmlim1  limit vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ tail unit, caps the boost at 3 I_B
-xmlim2  limit vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ tail unit
-xmlim3  limit vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ tail unit
+* rectifier for side 1 ahead
+xmn1    gate1   sense1a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ 1:1 with xmc1a
+xmp2    gate1   copy2   vdd   vdd sg13_lv_pmos w=1u    l=6u         $ 8/3 of xmd2, about 1.4 times side 2
+xme1a   gate1   gate1   rep1  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xme1b   gate1   gate1   rep1  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
-* boost, five units: m = 3 x 5/2 = 7.5
-xmbst1  tail  sum   limit vdd sg13_lv_pmos w=1u    l=2u    $ boost unit
-xmbst2  tail  sum   limit vdd sg13_lv_pmos w=1u    l=2u    $ boost unit
-xmbst3  tail  sum   limit vdd sg13_lv_pmos w=1u    l=2u    $ boost unit
-xmbst4  tail  sum   limit vdd sg13_lv_pmos w=1u    l=2u    $ boost unit
+* rectifier for side 2 ahead
+xmn2    gate2   sense2a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ 1:1 with xmc2a
+xmp1    gate2   copy1   vdd   vdd sg13_lv_pmos w=1u    l=6u         $ 8/3 of xmd1, about 1.4 times side 1
+xme2a   gate2   gate2   rep2  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xme2b   gate2   gate2   rep2  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
-* power-down pull-up
-xmpdsum sum   pd_n  vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u $ holds the boost gate at vdd, carries no current
+* The excess diodes sit on replicas of the limiter, so the boost units see
+* the same source drop and the 15:2 ratio holds up to the limit.
+
+* limiter replicas
+xmr1    rep1    vbp     vdd   vdd sg13_lv_pmos w=1.6u  l=2u         $ 2/15 of the limiter for two of fifteen units
+xmr2    rep2    vbp     vdd   vdd sg13_lv_pmos w=1.6u  l=2u         $ matches xmr1
+
+* limiter
+xmlim1  limit   vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ three tail units cap the boost at 3 I_B
+xmlim2  limit   vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ tail unit
+xmlim3  limit   vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ tail unit
+
+* boost from gate1, 15 units over the 2 of xme1a and xme1b
+xmb1_1  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit: small gate, gm/ID near 7 at 0.2 uA
+xmb1_2  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_3  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_4  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_5  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_6  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_7  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_8  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_9  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_10 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_11 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_12 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_13 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_14 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_15 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+
+* boost from gate2
+xmb2_1  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_2  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_3  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_4  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_5  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_6  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_7  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_8  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_9  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_10 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_11 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_12 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_13 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_14 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_15 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+
+* power-down pull-ups on both gate lines
+xmpd1   gate1   pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
+xmpd2   gate2   pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
 
 * wire load
-cout1   out1  vss   30f                                     $ estimated out1 wire to the driver and Miller network
-ctail   tail  vss   20f                                     $ estimated tail node wire
+cout1   out1    vss     20f                                         $ estimated out1 wire to the driver and Miller network, about 150 um of Metal2
+ctail   tail    vss     10f                                         $ estimated tail wire across the pair and boost units, about 80 um of Metal2
 
 .ends lyntap_input

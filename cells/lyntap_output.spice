@@ -5,7 +5,7 @@
 .subckt lyntap_output out1 out vbp pd_ana vdd vss
 
 * driver
-xm6     out   out1  vss   vss sg13_lv_nmos w=16u   l=0.5u  $ W/L 32 at 8 uA: V_GS near V_GS3 of the load, 80 fF on out1
+xm6     out   out1  vss   vss sg13_lv_nmos w=6u    l=0.4u  $ V_GS 2 to 63 mV above V_GS3 over the corners, so xm4 keeps V_DS at fast_hot
 
 * load, eight units of the vbp mirror
 xm7a    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ unit 4/2 of lyntap_bias, 1 uA each

@@ -22,7 +22,7 @@ CORNERS = {
     "fast_hot":  ("ff", 125),
 }
 DEVICES = ("nmos", "pmos")
-LENGTHS = (0.13, 0.5, 1.0, 2.0, 4.0)
+LENGTHS = (0.13, 0.4, 0.5, 1.0, 2.0, 4.0, 12.0)
 WIDTH = 4.0
 DRAIN = (0.3, 0.4)
 

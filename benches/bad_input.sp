@@ -1,0 +1,53 @@
+* bad_input.sp  a node below the input range
+* ----------------------------------------------------------------------------
+* First run: the selected node sits at 0 V, so out1 runs to a rail and the
+* boost is held by its limiter. Second run: a deselected node sits at 0 V
+* while the selected one is at the top of the range.
+
+.param vdd=1.2 vtop={vdd-0.65}
+.include ../cells/lyntap_mux.spice
+.include ../cells/lyntap_bias.spice
+.include ../cells/lyntap_core.spice
+.include ../cells/lyntap_iso.spice
+
+* supply, reference and static control
+vdd     vdd   0     {vdd}
+ibias   ibias 0     1u
+vpd     pd_ana 0    0
+vch0    ch0   0     {vdd}
+vch1    ch1   0     0
+vch2    ch2   0     0
+vch3    ch3   0     0
+
+* tap without its control
+xmux    in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus   vdd 0  lyntap_mux
+xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
+xcore   bus   out   out   vbp   pd_ana pd_n vdd 0                  lyntap_core
+xiso    out   pad   0                                              lyntap_iso
+rpad    pad   0     1meg
+
+* nodes behind 10 kOhm, node 0 or node 1 at 0 V
+.param deselected=0
+vsrc0   src0  0     {deselected ? vtop : 0}
+vsrc1   src1  0     {deselected ? 0 : 0.2}
+vsrc2   src2  0     0.3
+vsrc3   src3  0     {vtop}
+rsrc0   src0  in0   10k
+rsrc1   src1  in1   10k
+rsrc2   src2  in2   10k
+rsrc3   src3  in3   10k
+
+.control
+set num_threads=1
+op
+let boost = @n.xcore.xinput.xmlim1.nsg13_lv_pmos[ids] + @n.xcore.xinput.xmlim2.nsg13_lv_pmos[ids] + @n.xcore.xinput.xmlim3.nsg13_lv_pmos[ids]
+let tail_ua = 1e6 * abs(@n.xcore.xinput.xmtail.nsg13_lv_pmos[ids] + boost)
+let pad_mv = 1e3 * v(pad)
+print tail_ua pad_mv
+alterparam deselected=1
+reset
+op
+let leak_bad_na = 1e9 * abs(i(vsrc1))
+print leak_bad_na
+.endc
+.end

@@ -1,0 +1,89 @@
+Lyntap design review
+====================
+
+1. Findings
+-----------
+
+The plan of the tap was reviewed before design work by working concrete cases through it at the worst corner. The table below lists each finding with its failing case, its severity, the fix taken and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Clock current breaks the quiescent row
+     - Typical, clk at 50 MHz, eight free-running flip-flops at about 1 uA each give 17 to 18 uA against 16 uA
+     - High
+     - Registers behind the kit clock gate sg13g2_lgcp_1, enabled only while an input differs from the registered state; bias start-up timed on vbp
+     - quiescent bench (idd_ua, ctrl_uA with clk at 50 MHz); wakeup bench (bias_start_us)
+   * - .op, .dc and .ac benches see the reset state
+     - No operating point can clock the flip-flops out of reset, so a bench with the control sees a powered-down buffer
+     - Medium
+     - Benches with the control are transients that release rst_n and clock the state in; .op, .dc and .ac benches hold the analog blocks with static control levels
+     - route, settle, wakeup and quiescent benches (transients); stability, boost and operating benches print the tail current
+   * - Tail boost runs away when a pair drain loses its V_SD
+     - Open-loop sweep or a node below the range moves a side's current into its sense fingers and the boost climbs without bound
+     - High
+     - Limiter of three tail units in series with the boost caps it at 3 I_B; the boost bench holds out1; the boost gate lines are pulled to vdd in power-down
+     - boost bench (boost_k, boost_doubles); bad_input bench (tail_ua with the selected node at 0 V)
+   * - Phase margin below 55 degrees at fast_hot with 50 pF
+     - g_m down by a quarter at 125 C, C_c and R_iso at bcs, a large driver on out1 and a standing boost leave about 51 degrees
+     - High
+     - Short driver (6/0.4 um, well under 0.5 pF), C_c of 6.5 pF, standing boost held near zero by the dead zone of the PMOS rectifier
+     - stability bench at every corner with 5, 20 and 50 pF (61.9 degrees worst on the schematic, fast_hot and 50 pF)
+   * - Planted shorted nulling resistor is not caught
+     - Without R_z the right-half-plane zero sits twenty times above crossover and costs only 2 to 4 degrees
+     - Medium
+     - The planted slip is one of the two C_c units left out
+     - fault one_cc_unit against spec:phase_margin (49.7 degrees at fast_hot and 50 pF)
+   * - CI run misses its time
+     - Mismatch samples of whole-circuit transients would take about 8 CPU hours
+     - Medium
+     - dc_error and offset run on the analog blocks with static enables as .dc and .op; transients stop the clock once the state is set, except the quiescent average
+     - CPU time of each bench in the run-time record of the first circuit
+   * - First-stage gain and mismatch budget
+     - A weak-inversion load leaves M4 without V_DS at slow_hot, and the pair difference carries the square root of two
+     - Medium
+     - V_GS3 and out1 inside the window at every corner, load of 36 um2 in moderate inversion, budget with the square root of two; the 40 dB target of the first stage is not reached (37 dB typical, 33 dB fast_hot) and the second stage supplies the loop gain
+     - dc_error bench at slow_cold, -40 and 125 C; operating bench (V_SD of the pair, V_GS3, out1)
+   * - Rising step is not set by the boost alone
+     - Both slew limits and the onset of the boost set the step, so a model with the boosted slew alone settles 12 to 25 % early
+     - Medium
+     - The model will carry both slew limits and the boost onset delay from a transient block run
+     - model bench (not built yet, listed in signoff/pending)
+   * - k depends on which currents are read
+     - Reading the main devices alone prints 0.94 where the sides give 0.75
+     - Low
+     - k is the boost current over the difference of each side's main and sense currents together
+     - boost bench (k)
+   * - Switch leakage budget rested on an estimate
+     - A 0.3/1 um lv NMOS leaks 0.90 nA at fast_hot, and a node at 0 V leaks about 15 times more
+     - Low
+     - Mux NMOS of 0.15/4 um (0.55 nA off at fast_hot)
+     - leakage bench at fast_hot with the deselected nodes at both ends of the range; bad_input bench (leak_bad_na with a deselected node at 0 V, a listed miss)
+
+2. Findings of the first circuit
+--------------------------------
+
+The following faults of the plan were found while the first circuit was built. They are recorded in the design failures note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Effect
+     - Fix or reason for none
+   * - NMOS rectifier of the difference generator at fast_hot
+     - Standing boost of 284 nA (28 % of I_B), which raises GBW
+     - Side currents compared in the PMOS domain with a dead zone of about 1.4 times
+   * - Break of a channel change
+     - With edge-triggered registers and the code loading only while the enable is low, every channel is open for two clock cycles, not one
+     - Accepted: break-before-make holds and the route bench's bursts cover it
+   * - Closed mux switch at fast_hot
+     - Gate tunnelling of the closed 0.15/4 um NMOS puts about 4 nA into the selected node, which the plan's leakage budget does not count
+     - None needed for the locked rows: the leakage row counts deselected nodes, and the DC error row runs at the slow corner

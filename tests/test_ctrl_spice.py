@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_ctrl_spice.py  gate netlist to SPICE writer
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+WRITER = ROOT / "scripts" / "ctrl_spice.py"
+SYNTH = ROOT / "scripts" / "ctrl_synth.ys"
+CASES = ROOT / "tests" / "cases" / "ctrl"
+CELL = ROOT / "cells" / "lyntap_ctrl.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PORTS = "clk rst_n sel0 sel1 pd ch0 ch1 ch2 ch3 pd_ana vdd vss"
+
+
+def run_writer(case, workdir):
+    shutil.copy(CASES / f"{case}.json", workdir)
+    return subprocess.run(
+        [sys.executable, str(WRITER), f"{case}.json", f"{case}.spice"],
+        cwd=workdir, capture_output=True, text=True)
+
+
+def kit_pins():
+    pins = {}
+    for line in KIT.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            pins[words[1]] = words[2:]
+    return pins
+
+
+def element_lines(text):
+    return [line for line in text.splitlines()
+            if line.strip() and not line.startswith(("*", "."))]
+
+
+# known netlist
+
+def test_small_netlist_gives_expected_spice(tmp_path):
+    result = run_writer("small", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = (CASES / "small.spice").read_text()
+    assert (tmp_path / "small.spice").read_text() == expected
+
+
+def test_small_netlist_has_no_voltage_source(tmp_path):
+    assert run_writer("small", tmp_path).returncode == 0
+    lines = element_lines((tmp_path / "small.spice").read_text())
+    assert lines
+    assert not [line for line in lines if line[0] in "vV"]
+
+
+# rejected inputs
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_cell", "unknown cell sg13g2_nand9_1"),
+    ("missing_pin", "leaves pin B unconnected"),
+    ("extra_pin", "connects pin C"),
+    ("garbled", "is not a Yosys JSON netlist"),
+    ("joined_ports", "ports a and b are one net"),
+    ("constant", "tied to the constant"),
+])
+def test_bad_input_fails_clearly(tmp_path, case, message):
+    result = run_writer(case, tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (tmp_path / f"{case}.spice").exists()
+
+
+def test_usage_without_arguments():
+    result = subprocess.run([sys.executable, str(WRITER)], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "usage" in result.stderr
+
+
+# committed control netlist
+
+def test_committed_netlist_matches_kit():
+    text = CELL.read_text()
+    assert f".subckt lyntap_ctrl {PORTS}" in text.splitlines()
+    assert ".include" not in text.lower()
+
+    pins = kit_pins()
+    lines = element_lines(text)
+    assert not [line for line in lines if line[0] in "vV"]
+    kinds = set()
+    for line in lines:
+        words = line.split()
+        kind = words[-1]
+        assert kind in pins, line
+        assert len(words) - 2 == len(pins[kind]), line
+        assert words[-3:-1] == ["vdd", "vss"], line
+        kinds.add(kind)
+    assert "sg13g2_lgcp_1" in kinds
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
+def test_committed_netlist_is_current(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "rtl" / "lyntap_ctrl.sv", tmp_path / "rtl")
+    environment = dict(os.environ, TMPDIR="/tmp")
+
+    synth = subprocess.run(["yosys", "-q", str(SYNTH)], cwd=tmp_path,
+                           capture_output=True, text=True, env=environment, timeout=300)
+    assert synth.returncode == 0, synth.stdout + synth.stderr
+
+    write = subprocess.run(
+        [sys.executable, str(WRITER), "build/ctrl/lyntap_ctrl.json", "cells/lyntap_ctrl.spice"],
+        cwd=tmp_path, capture_output=True, text=True)
+    assert write.returncode == 0, write.stderr
+    assert (tmp_path / "cells" / "lyntap_ctrl.spice").read_text() == CELL.read_text()

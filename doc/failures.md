@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic, in runs of `signoff sim` at the corner named.
+
+## 1. Standing boost of the NMOS rectifier at fast_hot
+
+The difference generator of the plan compares the side currents with NMOS mirrors into NMOS excess diodes. At rest the excess diodes idle near zero V_GS, and their mirrors leak a few nA each at fast_hot, which the boost gain of 7.5 multiplies. The standing boost was 284 nA (28 % of I_B) as drawn and still 99 nA with a dead zone added. Longer NMOS devices barely help (0.5/10 um leaks 3.7 nA and 0.3/20 um leaks 1.9 nA at V_GS = 0).
+
+Fix: the side currents are compared in the PMOS domain, where an idle lv PMOS leaks about 90 times less for the same W/L. Each gate line compares a copy of its own side with a PMOS source that can carry about 1.4 times the other side, so mismatch and drain-voltage errors below that ratio cannot turn it on. The standing boost is now 0.03 nA at typical and 9.4 nA at fast_hot (boost bench).
+
+## 2. Sense finger share of a single wide device
+
+With the main pair device drawn as one 20 um device, a 2.5 um sense finger carried 27 % of the main current instead of 1/8, because a narrow lv PMOS in weak inversion carries more current per um of width.
+
+Fix: each main device is drawn as eight 2.5 um fingers (ng=8), the width of a sense finger.
+
+## 3. Limiter drop on the boost mirror
+
+The boost units draw through the three-unit limiter, while the excess diodes sat directly on vdd. The drop across the limiter cut k to 0.66 and tail_ratio to 2.2.
+
+Fix: the excess diodes sit on replicas of the limiter (1.6/2 um, 2/15 of it), so the boost units and their diodes see the same source drop and the 15:2 ratio holds up to the limit.
+
+## 4. out1 below V_GS3 at fast_hot
+
+The first driver (16/0.5 um) set out1 at 0.10 to 0.12 V at fast_hot, against V_GS3 of 0.19 V. M4 went into triode, the first-stage gain fell to 13 to 17 dB, and the offset bench read -6.4 mV at fast_hot. The driver's short channel drifts 25 to 30 mV lower against the 12 um load from typical to fast_hot.
+
+Fix: a 6/0.4 um driver, whose V_GS sits 34 mV above V_GS3 at typical and 2 mV above it at fast_hot (single devices at 8 uA and 0.4 uA).
+
+## 5. First-stage gain below 40 dB
+
+The plan asks for more than 40 dB in the first stage at every corner. The stage gives 37 to 38 dB at typical, 35 to 36.6 dB at slow_hot and 32 to 33 dB at fast_hot. The kit's lv NMOS load has an Early voltage of only about 3 V at L = 12 um. Loads of 4/10, 6/24, 4/16 and 2/8 um and a 2 um pair were tried, and none beat 37 dB at slow_hot or 33 dB at fast_hot.
+
+No fix in the first stage. The second stage supplies the loop gain, and the DC error row is judged on the whole buffer. The 40 dB figure is a target of the plan, not a row of the specification.
+
+## 6. Operating point of the powered-down tap at slow_cold
+
+The route and settle benches at slow_cold stopped before the transient with 'timestep too small' on node ibias. With the tap held in reset and powered down, most analog nodes hang on femtoampere leakage at -40 C, and gmin and source stepping both failed.
+
+Fix: the whole-circuit benches ramp the supply and the reference from zero in the first microsecond with rst_n held low, as at power-up, so the operating point is that of an unpowered circuit.
+
+## 7. Quiescent bench run time
+
+With the clock free-running from the start, the quiescent bench had not finished after 13 minutes of CPU time at typical. Each clock edge costs many time points in the gate netlist.
+
+Fix: the clock sets the state in one burst, stops while the buffer settles, and runs freely from 10 us through the 1.5 us average (75 cycles). The bench now takes about 3.5 minutes.
