@@ -8,7 +8,7 @@ CONFIG  := signoff/lyntap.toml
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all ctrl gmid sizing sim pytest signoff test pending clean
+.PHONY: all ctrl gmid sizing sim optable pytest signoff test pending clean
 
 all: ctrl
 
@@ -39,7 +39,11 @@ sizing: gmid
 # ============================================================================
 
 sim:
-	$(SIGNOFF) sim $(CONFIG) route settle wakeup quiescent stability boost --corner typical -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) route settle wakeup quiescent stability boost offset --corner typical -j $(JOBS) --out build/sim
+	@cat build/sim/spec/table.md
+
+optable:
+	$(SIGNOFF) sim $(CONFIG) operating -j $(JOBS) --out build/optable
 
 pytest:
 	$(PYTHON) -m pytest -q tests

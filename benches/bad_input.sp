@@ -5,37 +5,14 @@
 * while the selected one is at the top of the range.
 
 .param vdd=1.2 vtop={vdd-0.65}
-.include ../cells/lyntap_mux.spice
-.include ../cells/lyntap_bias.spice
-.include ../cells/lyntap_core.spice
-.include ../cells/lyntap_iso.spice
+.include static.inc
 
-* supply, reference and static control
-vdd     vdd   0     {vdd}
-ibias   ibias 0     1u
-vpd     pd_ana 0    0
-vch0    ch0   0     {vdd}
-vch1    ch1   0     0
-vch2    ch2   0     0
-vch3    ch3   0     0
-
-* tap without its control
-xmux    in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus   vdd 0  lyntap_mux
-xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
-xcore   bus   out   out   vbp   pd_ana pd_n vdd 0                  lyntap_core
-xiso    out   pad   0                                              lyntap_iso
-rpad    pad   0     1meg
-
-* nodes behind 10 kOhm, node 0 or node 1 at 0 V
+* node levels, node 0 or node 1 at 0 V
 .param deselected=0
 vsrc0   src0  0     {deselected ? vtop : 0}
 vsrc1   src1  0     {deselected ? 0 : 0.2}
 vsrc2   src2  0     0.3
 vsrc3   src3  0     {vtop}
-rsrc0   src0  in0   10k
-rsrc1   src1  in1   10k
-rsrc2   src2  in2   10k
-rsrc3   src3  in3   10k
 
 .control
 set num_threads=1
