@@ -19,7 +19,7 @@ The plan of the tap was reviewed before design work by working concrete cases th
      - Typical, clk at 50 MHz, eight free-running flip-flops at about 1 uA each give 17 to 18 uA against 16 uA
      - High
      - Registers behind the kit clock gate sg13g2_lgcp_1, enabled only while an input differs from the registered state; bias start-up timed on vbp
-     - quiescent bench (idd_ua, ctrl_uA with clk at 50 MHz); wakeup bench (bias_start_us)
+     - quiescent bench (idd_ua and ctrl_ua with clk at 50 MHz); wakeup bench (bias_start_us)
    * - .op, .dc and .ac benches see the reset state
      - No operating point can clock the flip-flops out of reset, so a bench with the control sees a powered-down buffer
      - Medium

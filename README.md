@@ -20,30 +20,25 @@ The signal path runs from left to right. The unity-gain wire from out to inn is 
 
 ## 2. Results
 
-The table below gives the figures of the whole circuit at the typical corner (tt, 1.2 V, 27 C) unless a row names another. Every figure comes from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads; no core is drawn or extracted yet, and no model exists yet. The run that made each figure is named in the last column: `make sim` runs the benches at typical, and `signoff sim signoff/lyntap.toml BENCH` runs one bench at its rows' corners.
+The table below gives the figures of the whole circuit at the typical corner (tt, 1.2 V, 27 C) and the worst over the four locked corners (typical, slow_cold, slow_hot and fast_hot). Every figure comes from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads, in the CI run of `make test` (`signoff run signoff/lyntap.toml`, from a clean clone). No core is drawn or extracted yet, and no model exists yet, so no figure comes from either.
 
-| Figure | Limit | Value | Source | Run |
-|---|---|---|---|---|
-| Channels routed within 8 mV | 4 | 4 (worst error 0.58 mV) | schematic | `make sim` (route) |
-| Channels routed within 8 mV, every corner | 4 | 4 at each corner | schematic | `signoff sim signoff/lyntap.toml route` |
-| Settling of a 0.1 to 0.4 V step to 1 mV | 10 us | 3.58 us | schematic | `make sim` (settle) |
-| Settling, worst corner | 10 us | 4.62 us (slow_hot) | schematic | `signoff sim signoff/lyntap.toml settle` |
-| Phase margin, 5 to 50 pF | 55 deg | 64.5 deg (50 pF) | schematic | `make sim` (stability) |
-| Phase margin, worst corner | 55 deg | 61.9 deg (fast_hot, 50 pF) | schematic | `signoff sim signoff/lyntap.toml stability` |
-| Unity-gain frequency, 20 pF | | 267 kHz | schematic | `make sim` (stability) |
-| Enabled supply current, clk at 50 MHz | 16 uA | 10.97 uA | schematic | `make sim` (quiescent) |
-| Control's share of it | | 0.62 uA | schematic | `make sim` (quiescent) |
-| Wake-up to 1 mV at the pad | 30 us | 3.61 us | schematic | `make sim` (wakeup) |
-| Wake-up, worst corner | 30 us | 4.98 us (fast_hot) | schematic | `signoff sim signoff/lyntap.toml wakeup` |
-| Bias start-up (vbp within 1 %) | | 0.28 us | schematic | `make sim` (wakeup) |
-| DC error yield within 8 mV, 1.08 V slow, -40 and 125 C | 0.98 | 1.00 (worst 2.85 mV of 100 samples) | schematic | `signoff sim signoff/lyntap.toml dc_error` |
-| Leakage into a deselected node, fast_hot | 2 nA | 0.56 nA | schematic | `signoff sim signoff/lyntap.toml leakage` |
-| Boost factor k | 0.5 to 1 | 0.78 | schematic | `make sim` (boost) |
-| Largest over quiescent tail current | 2 | 3.49 | schematic | `make sim` (boost) |
-| Input difference that doubles the tail | | 66.7 mV | schematic | `make sim` (boost) |
-| Untrimmed offset sigma, 50 samples | 1.5 mV (stretch) | 0.89 mV | schematic | `make sim` (offset) |
+| Figure | Limit | Typical | Worst over the corners |
+|---|---|---|---|
+| Channels routed to the pad within 8 mV | 4 | 4 | 4 at every corner |
+| Settling of a 0.1 to 0.4 V step to 1 mV at the pad | 10 us | 3.58 us | 4.62 us (slow_hot) |
+| Phase margin, 5 to 50 pF | 55 deg | 64.5 deg (50 pF) | 61.9 deg (fast_hot, 50 pF) |
+| Wake-up from power-down to 1 mV at the pad | 30 us | 4.00 us | 4.97 us (fast_hot) |
+| Enabled supply current, clk at 50 MHz | 16 uA | 10.96 uA | typical only |
+| Control's share of the supply current | | 0.62 uA | typical only |
+| DC error yield within 8 mV, 50 samples | 0.98 | | 1.00 at 1.08 V slow, -40 and 125 C (worst error 2.85 mV) |
+| Leakage into a deselected node | 2 nA | | 0.56 nA (fast_hot) |
+| Boost factor k | 0.5 to 1 | 0.782 | 0.768 (slow_hot) |
+| Largest over quiescent tail current | 2 | 3.49 | 3.12 (slow_hot) |
+| Input difference that doubles the tail | stated | 66.7 mV | 57.0 to 90.4 mV |
+| Untrimmed offset sigma, 50 samples (stretch) | 1.5 mV | 0.89 mV | typical only |
+| Settling within 5 us at typical (stretch) | 5 us | 3.58 us | typical only |
 
-The boost is k = m s/(1 + 2s) with sense fingers of s = 1/8 and a mirror gain of m = 7.5, so k = 0.75 by design and 0.78 as measured against the side currents. The tail doubles at 67 mV of input difference at typical, 57 to 90 mV over the corners. Section 5 of the departures note explains the dead zone that moves it from the ideal 54 mV.
+The boost is k = m s/(1 + 2s) with sense fingers of s = 1/8 and a mirror gain of m = 7.5, so k = 0.75 by design and 0.78 as measured against the side currents. The tail doubles at 67 mV of input difference at typical. Departures from the published micropower op-amp (section 5) explains the dead zone of the rectifier, which moves that figure from the ideal 54 mV. The operating points, the planted boost fault, the bad-input case and the run times are in the Run record of the first circuit.
 
 ## 3. Using it
 

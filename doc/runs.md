@@ -34,8 +34,27 @@ With the fault, k leaves its row at every corner while the limiter holds the tai
 
 ## 3. Bad input
 
-The bad_input bench closes channel 0 with static levels. With the selected node at 0 V the buffer follows it down to 16 mV at the pad, and the tail stays at 1.03 to 1.08 uA over the corners, well under the 4 uA that the limiter allows. With a deselected node at 0 V and the selected one at the top of the range, the off NMOS switch has no negative V_GS and leaks 7.7 nA at fast_hot, against 2 nA for a node inside the range. That case is kept as the listed miss bad_input_leak. Run: `signoff sim signoff/lyntap.toml bad_input`.
+The bad_input bench closes channel 0 with static levels. With the selected node at 0 V the buffer follows it down to 16 mV at the pad, and the tail stays at 1.03 to 1.08 uA over the corners, well under the 4 uA that the limiter allows. With a deselected node at 0 V and the selected one at the top of the range, the off NMOS switch has no negative V_GS and leaks 7.7 nA at fast_hot, against the 2 nA limit and 0.56 nA for a node inside the range. That case is kept as the listed miss bad_input_leak. Run: `signoff sim signoff/lyntap.toml bad_input`.
 
 ## 4. Quiescent current
 
 With clk at 50 MHz during the average, the tap draws 10.97 uA at typical, of which the control takes 0.62 uA (a second lyntap_ctrl on its own supply sees the same inputs). Run: `make sim` (quiescent).
+
+## 5. Run times
+
+The CI run of `make test` on a clean clone took 5 minutes 13 seconds on 8 cores (26 minutes 43 seconds of CPU), of which `signoff run` took 310 seconds. The table below gives each bench's CPU time in that run, from the times of the files in its run folders (every run uses one thread).
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| route      |   4 | 474 s | 124 s |
+| wakeup     |   4 | 406 s | 106 s |
+| settle     |   4 | 387 s | 106 s |
+| quiescent  |   1 | 180 s | 180 s |
+| dc_error   | 100 | 100 s | 1.4 s |
+| offset     |  50 |  27 s | 0.8 s |
+| stability  |  12 |  12 s | 1.2 s |
+| boost      |   4 | 3.5 s | 1.1 s |
+| bad_input  |   4 | 3.3 s | 1.0 s |
+| leakage    |   1 | 0.8 s | 0.8 s |
+
+The whole-circuit transients take 90 % of the time, because every clock edge of the gate netlist costs many time points.
