@@ -34,6 +34,10 @@ let tail_ua = 1e6 * abs(@n.xcore.xinput.xmtail.nsg13_lv_pmos[ids])
 print tail_ua
 ac dec 40 1 1g
 let loop = -v(out) / v(inn)
+let first = v(xcore.out1) / v(inn)
+let a0_db = db(loop[0])
+let a1_db = db(first[0])
+print a0_db a1_db
 let t_re = real(loop)
 let t_im = imag(loop)
 wrdata loop.txt t_re t_im

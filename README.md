@@ -32,6 +32,7 @@ The table below gives the figures of the whole circuit at the typical corner (tt
 | Control's share of the supply current | | 0.62 uA | typical only |
 | DC error yield within 8 mV, 50 samples | 0.98 | | 1.00 at 1.08 V slow, -40 and 125 C (worst error 2.85 mV) |
 | Leakage into a deselected node | 2 nA | | 0.56 nA (fast_hot) |
+| Loop gain at DC, 0.3 V in (`signoff sim signoff/lyntap.toml stability`) | | 62.1 dB | 53.1 dB (fast_hot) |
 | Boost factor k | 0.5 to 1 | 0.782 | 0.768 (slow_hot) |
 | Largest over quiescent tail current | 2 | 3.49 | 3.12 (slow_hot) |
 | Input difference that doubles the tail | stated | 66.7 mV | 57.0 to 90.4 mV |

@@ -6,18 +6,18 @@ The micropower op-amp with dynamic biasing of the tail current (Maloberti, CMOS 
 
 ## 2. Headroom at 1.08 V and -40 C
 
-The PMOS pair has its bulk on vdd, so the body effect raises V_SG at the top of the input range. At slow_cold with 0.43 V in, V_SG1 is 0.43 V and the tail keeps 0.22 V of V_SD (operating bench, schematic). The tail, limiter and mirror loads are therefore unit 4/2 um PMOS devices that saturate at 0.12 V, and no cascode fits anywhere in the first stage. At 0.1 V in the pair drains must keep 4 U_T, which bounds V_GS3 and the out1 level to a window of about 0.14 to 0.25 V at fast_hot. The mirror load runs in moderate inversion (3/12 um at 0.4 uA) to sit in that window at every corner.
+The PMOS pair has its bulk on vdd, so the body effect raises V_SG at the top of the input range. At slow_cold with 0.43 V in, the tail keeps 0.22 V of V_SD (operating bench, schematic). The tail, limiter and mirror loads are therefore unit 4/2 um PMOS devices that saturate at 0.12 V, and no cascode fits anywhere in the first stage. At 0.1 V in the pair drains must keep 4 U_T, which bounds V_GS3 and the out1 level to a window of about 0.14 to 0.25 V at fast_hot. The mirror load runs in moderate inversion (3/12 um at 0.4 uA) to sit in that window at every corner.
 
 ## 3. Lower intrinsic gain
 
-The kit's lv NMOS has an Early voltage of about 3 V even at L = 12 um, and its output conductance falls only as the square root of L. The first stage with its mirror load gives 37 dB at typical and 33 dB at fast_hot, short of the 40 dB planned, and no load from 2/8 to 6/24 um did better. A single stage cannot reach the 60 dB of loop gain that the DC error budget needs.
+The kit's lv NMOS has an Early voltage of about 3 V even at L = 12 um, and its output conductance falls only as the square root of L. The first stage with its mirror load gives 38.0 dB at typical, 36.6 dB at slow_hot and 30.3 dB at fast_hot, short of the 40 dB planned (stability bench, 0.3 V in, schematic). Loads from 2/8 to 6/24 um were tried in block runs of the input stage while it was sized, and none did better. A single stage cannot reach the 60 dB of loop gain that the DC error budget needs.
 
 ## 4. The second stage this forces
 
-An NMOS common-source stage (6/0.4 um driver, 8 uA PMOS load) follows the pair and supplies the remaining gain. It brings the usual Miller compensation with it: 6.5 pF of cap_cmim in two equal units in series with a 6.5 kOhm rppd nulling resistor. The driver is short, so it adds little capacitance on out1, and its V_GS sits 2 to 63 mV above V_GS3 over the corners. The isolation resistor in front of the pad bounds the phase lag of a large load. The second stage is slew-limited at I7/(C_L + C_c), about 0.3 V/us at 20 pF, and that limit does not grow with the boost.
+An NMOS common-source stage (6/0.4 um driver, 8 uA PMOS load) follows the pair and supplies the remaining gain. It brings the usual Miller compensation with it: 6.5 pF of cap_cmim in two equal units in series with a 6.5 kOhm rppd nulling resistor. The driver is short, so it adds little capacitance on out1, and its V_GS sits 2 to 63 mV above V_GS3 over the corners (single devices at 8 uA and 0.4 uA, schematic). The isolation resistor in front of the pad bounds the phase lag of a large load. The whole loop gain is 62.1 dB at typical, 64.6 dB at slow_cold, 58.9 dB at slow_hot and 53.1 dB at fast_hot (stability bench). The second stage is slew-limited at I7/(C_L + C_c), about 0.3 V/us at 20 pF, and that limit does not grow with the boost.
 
 ## 5. How the boost grows with input difference
 
-A mirror load offers only I1, so each pair device carries two sense fingers of 1/8 of its width. The side currents are compared in the PMOS domain. An NMOS rectifier as planned idled its excess diodes near zero V_GS, and their mirrors leaked enough at fast_hot for a standing boost of 28 % of I_B. Each rectifier now compares a copy of its own side with a PMOS source that can carry about 1.4 times the other side. Below that ratio the gate line sits about 60 mV under vdd and no boost flows. Above it the boost rises with k of about 0.78 (15:2 over the excess diodes, boost bench) until a limiter of three tail units caps it at 3 I_B.
+A mirror load offers only I1, so each pair device carries two sense fingers of 1/8 of its width. The side currents are compared in the PMOS domain. An NMOS rectifier as planned idled its excess diodes near zero V_GS, and their mirrors leaked enough at fast_hot for a standing boost of 28 % of I_B. Each rectifier now compares a copy of its own side with a PMOS source that can carry about 1.4 times the other side (1.38 to 1.56 over the corners, in block runs of the input stage). Below that ratio the gate line stays near vdd and no boost flows. Above it the boost rises with k of about 0.78 (15:2 over the excess diodes, boost bench, schematic) until a limiter of three tail units caps it at 3 I_B.
 
-The boost therefore has a dead zone. The tail doubles at 67 mV of input difference at typical, 57 mV at slow_cold and about 90 mV at 125 C, against 54 mV for the ideal weak-inversion form with k = 0.75. Small signals see the quiescent tail alone, so the small-signal GBW and phase margin are those of the 1 uA tail.
+The boost therefore has a dead zone. The tail doubles at 67 mV of input difference at typical, 57 mV at slow_cold and about 90 mV at 125 C (boost bench), against 54 mV for the ideal weak-inversion form with k = 0.75. Small signals see the quiescent tail alone, so the small-signal GBW and phase margin are those of the 1 uA tail.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic, in runs of `signoff sim` at the corner named.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic. Those of the finished circuit come from the benches named, run with `signoff sim` at the corner named. Those of a rejected circuit come from block runs of the input stage or the output stage while they were sized, which are not kept.
 
 ## 1. Standing boost of the NMOS rectifier at fast_hot
 
@@ -28,9 +28,9 @@ Fix: a 6/0.4 um driver, whose V_GS sits 34 mV above V_GS3 at typical and 2 mV ab
 
 ## 5. First-stage gain below 40 dB
 
-The plan asks for more than 40 dB in the first stage at every corner. The stage gives 37 to 38 dB at typical, 35 to 36.6 dB at slow_hot and 32 to 33 dB at fast_hot. The kit's lv NMOS load has an Early voltage of only about 3 V at L = 12 um. Loads of 4/10, 6/24, 4/16 and 2/8 um and a 2 um pair were tried, and none beat 37 dB at slow_hot or 33 dB at fast_hot.
+The plan asks for more than 40 dB in the first stage at every corner and 60 dB of loop gain. The stage gives 38.0 dB at typical, 36.6 dB at slow_hot and 30.3 dB at fast_hot, and the loop gain is 62.1, 58.9 and 53.1 dB there (stability bench, 0.3 V in). The kit's lv NMOS load has an Early voltage of only about 3 V at L = 12 um. Loads of 4/10, 6/24, 4/16 and 2/8 um and a 2 um pair were tried in block runs, and none beat 37 dB at slow_hot or 33 dB at fast_hot.
 
-No fix in the first stage. The second stage supplies the loop gain, and the DC error row is judged on the whole buffer. The 40 dB figure is a target of the plan, not a row of the specification.
+No fix in the first stage. The DC error row, which the loop gain serves, is met with a worst error of 2.85 mV against 8 mV (dc_error bench, 100 samples at 1.08 V slow, -40 and 125 C). The 40 dB and 60 dB figures are targets of the plan, not rows of the specification.
 
 ## 6. Operating point of the powered-down tap at slow_cold
 
