@@ -1,8 +1,9 @@
 * bad_input.sp  a node below the input range
 * ----------------------------------------------------------------------------
-* First run: the selected node sits at 0 V, so out1 runs to a rail and the
-* boost is held by its limiter. Second run: a deselected node sits at 0 V
-* while the selected one is at the top of the range.
+* First run: the selected node sits at 0 V, below the range. The buffer
+* follows it as far down as its output goes, and the tail current must stay
+* within the limit that the limiter sets. Second run: a deselected node sits
+* at 0 V while the selected one is at the top of the range.
 
 .param vdd=1.2 vtop={vdd-0.65}
 .include static.inc

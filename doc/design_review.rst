@@ -34,12 +34,12 @@ The plan of the tap was reviewed before design work by working concrete cases th
      - g_m down by a quarter at 125 C, C_c and R_iso at bcs, a large driver on out1 and a standing boost leave about 51 degrees
      - High
      - Short driver (6/0.4 um, well under 0.5 pF), C_c of 6.5 pF, standing boost held near zero by the dead zone of the PMOS rectifier
-     - stability bench at every corner with 5, 20 and 50 pF (61.9 degrees worst on the schematic, fast_hot and 50 pF)
+     - stability bench at every corner with 5, 20 and 50 pF (61.9 degrees worst, fast_hot and 50 pF, schematic, CI run of signoff run)
    * - Planted shorted nulling resistor is not caught
      - Without R_z the right-half-plane zero sits twenty times above crossover and costs only 2 to 4 degrees
      - Medium
      - The planted slip is one of the two C_c units left out
-     - fault one_cc_unit against spec:phase_margin (49.7 degrees at fast_hot and 50 pF)
+     - fault one_cc_unit against spec:phase_margin (49.7 degrees at fast_hot and 50 pF, schematic, signoff sim of the stability bench on a patched copy)
    * - CI run misses its time
      - Mismatch samples of whole-circuit transients would take about 8 CPU hours
      - Medium

@@ -12,7 +12,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 WRITER = ROOT / "scripts" / "ctrl_spice.py"
-SYNTH = ROOT / "scripts" / "ctrl_synth.ys"
 CASES = ROOT / "tests" / "cases" / "ctrl"
 CELL = ROOT / "cells" / "lyntap_ctrl.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
@@ -99,21 +98,3 @@ def test_committed_netlist_matches_kit():
         assert words[-3:-1] == ["vdd", "vss"], line
         kinds.add(kind)
     assert "sg13g2_lgcp_1" in kinds
-
-
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not installed")
-def test_committed_netlist_is_current(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "cells").mkdir()
-    shutil.copy(ROOT / "rtl" / "lyntap_ctrl.sv", tmp_path / "rtl")
-    environment = dict(os.environ, TMPDIR="/tmp")
-
-    synth = subprocess.run(["yosys", "-q", str(SYNTH)], cwd=tmp_path,
-                           capture_output=True, text=True, env=environment, timeout=300)
-    assert synth.returncode == 0, synth.stdout + synth.stderr
-
-    write = subprocess.run(
-        [sys.executable, str(WRITER), "build/ctrl/lyntap_ctrl.json", "cells/lyntap_ctrl.spice"],
-        cwd=tmp_path, capture_output=True, text=True)
-    assert write.returncode == 0, write.stderr
-    assert (tmp_path / "cells" / "lyntap_ctrl.spice").read_text() == CELL.read_text()

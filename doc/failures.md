@@ -42,4 +42,4 @@ Fix: the whole-circuit benches ramp the supply and the reference from zero in th
 
 With the clock free-running from the start, the quiescent bench had not finished after 13 minutes of CPU time at typical. Each clock edge costs many time points in the gate netlist.
 
-Fix: the clock sets the state in one burst, stops while the buffer settles, and runs freely from 10 us through the 1.5 us average (75 cycles). The bench now takes about 3.5 minutes.
+Fix: the clock sets the state in one burst, stops while the buffer settles, and runs freely from 10 us through the 1.5 us average (75 cycles). The bench now takes 180 s of CPU time (CI run of signoff run, typical).
