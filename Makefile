@@ -8,7 +8,7 @@ CONFIG  := signoff/lyntap.toml
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all ctrl gmid sizing sim optable pytest signoff test pending clean
+.PHONY: all ctrl gmid sizing sim optable crossings pytest signoff test pending clean
 
 all: ctrl
 
@@ -44,6 +44,15 @@ sim:
 
 optable:
 	$(SIGNOFF) sim $(CONFIG) operating -j $(JOBS) --out build/optable
+
+# Crossings of the specification's ranges, outside CI. CROSSINGS_FLAGS=--schematic
+# runs them on the schematic where the core is drawn.
+CROSSING_CORNERS := cross_ss_cold_high,cross_ff_hot_low,cross_ss_bcs_hot_low,cross_ff_wcs_hot_high,cross_sf_hot_low,cross_fs_hot_low
+CROSSINGS_FLAGS  ?=
+
+crossings:
+	$(SIGNOFF) sim doc/crossings.toml route settle stability wakeup boost operating dc_error \
+		--corner $(CROSSING_CORNERS) --samples 50 -j $(JOBS) --out build/crossings $(CROSSINGS_FLAGS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

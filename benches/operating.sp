@@ -24,8 +24,8 @@ let vsd2_low_mv = 1e3 * (v(xcore.xinput.tail) - v(xcore.xinput.diode))
 let vgs3_low_mv = 1e3 * v(xcore.xinput.diode)
 let out1_low_mv = 1e3 * v(xcore.out1)
 let vsd_tail_low_mv = 1e3 * (v(vdd) - v(xcore.xinput.tail))
-let tail_low_ua = 1e6 * abs(@n.xcore.xinput.xmtail.nsg13_lv_pmos[ids])
-print vsd1_low_mv vsd2_low_mv vgs3_low_mv out1_low_mv vsd_tail_low_mv tail_low_ua
+let idd_low_ua = -1e6 * i(vdd)
+print vsd1_low_mv vsd2_low_mv vgs3_low_mv out1_low_mv vsd_tail_low_mv idd_low_ua
 alterparam vin=0.43
 reset
 op
@@ -34,7 +34,7 @@ let vsd2_high_mv = 1e3 * (v(xcore.xinput.tail) - v(xcore.xinput.diode))
 let vgs3_high_mv = 1e3 * v(xcore.xinput.diode)
 let out1_high_mv = 1e3 * v(xcore.out1)
 let vsd_tail_high_mv = 1e3 * (v(vdd) - v(xcore.xinput.tail))
-let tail_high_ua = 1e6 * abs(@n.xcore.xinput.xmtail.nsg13_lv_pmos[ids])
-print vsd1_high_mv vsd2_high_mv vgs3_high_mv out1_high_mv vsd_tail_high_mv tail_high_ua
+let idd_high_ua = -1e6 * i(vdd)
+print vsd1_high_mv vsd2_high_mv vgs3_high_mv out1_high_mv vsd_tail_high_mv idd_high_ua
 .endc
 .end

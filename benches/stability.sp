@@ -2,6 +2,11 @@
 * ----------------------------------------------------------------------------
 * The unity-gain wire is broken by a series source between out and inn. The
 * input is a gate, so this voltage injection gives the loop gain exactly.
+* The loop is measured at both ends of the input range and at 0.3 V, then at
+* 0.3 V with the boost held: a current into the tail node (tail2 and tail4,
+* the tail at 2 I_B and at its limit of 4 I_B), and a sink on the rise line
+* (rise2 and riselim), which raises the tail and the output stage's share
+* together as a rising step does.
 
 .param vdd=1.2 cload=20p
 .include ../cells/lyntap_bias.spice
@@ -18,9 +23,17 @@ xbias   ibias vbp   pd_ana pd_n vdd 0                lyntap_bias
 xcore   inp   inn   out   vbp   pd_ana pd_n vdd 0    lyntap_core
 xiso    out   pad   0                                lyntap_iso
 
-* input, loop break and pad load
-vin     src   0     0.3
+* input level: 0.1 V, 0.3 V or the top of the range
+.param level=2
+vin     src   0     {level == 1 ? 0.1 : level == 2 ? 0.3 : vdd - 0.65}
 rsrc    src   inp   10k
+
+* held boost
+.param held=0
+itail   vdd   xcore.xinput.tail  {held == 1 ? 1u : held == 2 ? 3u : 0}
+irise   xcore.rise 0             {held == 3 ? 0.16u : held == 4 ? 1u : 0}
+
+* loop break and pad load
 vinj    inn   out   dc 0 ac 1
 cpad    pad   0     {cload}
 rpad    pad   0     1meg
@@ -29,17 +42,43 @@ rpad    pad   0     1meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let tail_ua = 1e6 * abs(@n.xcore.xinput.xmtail.nsg13_lv_pmos[ids])
-print tail_ua
-ac dec 40 1 1g
-let loop = -v(out) / v(inn)
-let first = v(xcore.out1) / v(inn)
-let a0_db = db(loop[0])
-let a1_db = db(first[0])
-print a0_db a1_db
-let t_re = real(loop)
-let t_im = imag(loop)
-wrdata loop.txt t_re t_im
+
+* input range
+set names = ( low mid high )
+foreach level 1 2 3
+  set name = $names[$level]
+  alterparam level = $level
+  alterparam held = 0
+  reset
+  op
+  let idd_{$name}_ua = -1e6 * i(vdd)
+  print idd_{$name}_ua
+  ac dec 40 1 1g
+  let loop = -v(out) / v(inn)
+  let first = v(xcore.out1) / v(inn)
+  let a0_{$name}_db = db(loop[0])
+  let a1_{$name}_db = db(first[0])
+  print a0_{$name}_db a1_{$name}_db
+  let t_re = real(loop)
+  let t_im = imag(loop)
+  wrdata loop_{$name}.txt t_re t_im
+end
+
+* boost held at 0.3 V in
+set names = ( tail2 tail4 rise2 riselim )
+foreach held 1 2 3 4
+  set name = $names[$held]
+  alterparam level = 2
+  alterparam held = $held
+  reset
+  op
+  let idd_{$name}_ua = -1e6 * i(vdd)
+  print idd_{$name}_ua
+  ac dec 40 1 1g
+  let loop = -v(out) / v(inn)
+  let t_re = real(loop)
+  let t_im = imag(loop)
+  wrdata loop_{$name}.txt t_re t_im
+end
 .endc
 .end

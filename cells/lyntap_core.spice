@@ -6,6 +6,6 @@
 .include lyntap_output.spice
 
 .subckt lyntap_core inp inn out vbp pd_ana pd_n vdd vss
-xinput  inp   inn   out1  vbp   pd_n   vdd vss lyntap_input
-xoutput out1  out   vbp   pd_ana vdd   vss     lyntap_output
+xinput  inp   inn   out1  rise  vbp   pd_n   vdd vss lyntap_input
+xoutput out1  rise  out   vbp   pd_ana vdd   vss     lyntap_output
 .ends lyntap_core

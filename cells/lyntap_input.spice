@@ -2,7 +2,7 @@
 * lyntap_input.spice  input pair, mirror load and tail boost
 * ----------------------------------------------------------------------------
 
-.subckt lyntap_input inp inn out1 vbp pd_n vdd vss
+.subckt lyntap_input inp inn out1 rise vbp pd_n vdd vss
 
 * tail
 xmtail  tail    vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ unit 4/2 from vbp: I_B
@@ -50,16 +50,16 @@ xmd2    copy2   copy2   vdd   vdd sg13_lv_pmos w=1u    l=16u        $ matches xm
 * below about 35% cannot turn a gate line on.
 
 * rectifier for side 1 ahead
-xmn1    gate1   sense1a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ 1:1 with xmc1a
-xmp2    gate1   copy2   vdd   vdd sg13_lv_pmos w=1u    l=6u         $ 8/3 of xmd2, about 1.4 times side 2
-xme1a   gate1   gate1   rep1  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xme1b   gate1   gate1   rep1  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmn1    fall    sense1a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ 1:1 with xmc1a
+xmp2    fall    copy2   vdd   vdd sg13_lv_pmos w=1u    l=6u         $ 8/3 of xmd2, about 1.4 times side 2
+xme1a   fall    fall    rep1  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xme1b   fall    fall    rep1  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
 * rectifier for side 2 ahead
-xmn2    gate2   sense2a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ 1:1 with xmc2a
-xmp1    gate2   copy1   vdd   vdd sg13_lv_pmos w=1u    l=6u         $ 8/3 of xmd1, about 1.4 times side 1
-xme2a   gate2   gate2   rep2  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xme2b   gate2   gate2   rep2  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmn2    rise    sense2a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ 1:1 with xmc2a
+xmp1    rise    copy1   vdd   vdd sg13_lv_pmos w=1u    l=6u         $ 8/3 of xmd1, about 1.4 times side 1
+xme2a   rise    rise    rep2  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xme2b   rise    rise    rep2  vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
 * The excess diodes sit on replicas of the limiter, so the boost units see
 * the same source drop and the 15:2 ratio holds up to the limit.
@@ -73,46 +73,42 @@ xmlim1  limit   vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ three tail
 xmlim2  limit   vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ tail unit
 xmlim3  limit   vbp     vdd   vdd sg13_lv_pmos w=4u    l=2u         $ tail unit
 
-* boost from gate1, 15 units over the 2 of xme1a and xme1b
-xmb1_1  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit: small gate, gm/ID near 7 at 0.2 uA
-xmb1_2  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_3  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_4  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_5  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_6  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_7  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_8  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_9  tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_10 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_11 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_12 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_13 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_14 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb1_15 tail    gate1   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+* boost from fall, 15 units over the 2 of xme1a and xme1b
+xmb1_1  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit: small gate, gm/ID near 7 at 0.2 uA
+xmb1_2  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_3  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_4  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_5  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_6  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_7  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_8  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_9  tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_10 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_11 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_12 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_13 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_14 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb1_15 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
-* boost from gate2
-xmb2_1  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_2  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_3  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_4  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_5  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_6  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_7  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_8  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_9  tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_10 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_11 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_12 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_13 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_14 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
-xmb2_15 tail    gate2   limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+* boost from rise
+ xmb2_1  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_2  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_3  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_4  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_5  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_6  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_7  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_8  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_9  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_10 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_11 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_12 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_13 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_14 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_15 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
 * power-down pull-ups on both gate lines
-xmpd1   gate1   pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
-xmpd2   gate2   pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
-
-* wire load
-cout1   out1    vss     20f                                         $ estimated out1 wire to the driver and Miller network, about 150 um of Metal2
-ctail   tail    vss     10f                                         $ estimated tail wire across the pair and boost units, about 80 um of Metal2
+xmpd1   fall    pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
+xmpd2   rise    pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
 
 .ends lyntap_input

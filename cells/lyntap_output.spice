@@ -2,7 +2,7 @@
 * lyntap_output.spice  NMOS second stage with Miller compensation
 * ----------------------------------------------------------------------------
 
-.subckt lyntap_output out1 out vbp pd_ana vdd vss
+.subckt lyntap_output out1 rise out vbp pd_ana vdd vss
 
 * driver
 xm6     out   out1  vss   vss sg13_lv_nmos w=6u    l=0.4u  $ V_GS 2 to 63 mV above V_GS3 over the corners, so xm4 keeps V_DS at fast_hot
@@ -17,6 +17,15 @@ xm7f    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
 xm7g    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
 xm7h    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
 
+* The pull-up shares the boost of the rising side, so the driver stays on
+* at the end of a rising slew. Keep the fingers of xmob and xmol under
+* about 10 um: a single wide lv PMOS in the kit's model carries far less than
+* its width (120/2 um gives 0.14 uA where 30 fingers of 4/2 um give 30 uA).
+
+* boost share of the pull-up
+xmol    olim  vbp   vdd   vdd sg13_lv_pmos w=64u   l=2u  ng=16 $ sixteen 4/2 units of the vbp mirror cap the share at 16 uA
+xmob    out   rise  olim  vdd sg13_lv_pmos w=6u    l=1u  ng=4  $ 12 to 14 uA at full boost, about 4 times the tail's share; small gate on the rise line
+
 * Miller network
 xrz     out1  comp  vss       rppd         w=0.5u  l=12.5u b=0 $ 6.5 kOhm near 1/g_m6, moves the zero into the left half plane
 xcc1    comp  out             cap_cmim     w=46.5u l=46.5u     $ 3.25 pF, half of C_c; bottom plate on out, the low-impedance side
@@ -24,9 +33,5 @@ xcc2    comp  out             cap_cmim     w=46.5u l=46.5u     $ second equal un
 
 * power-down clamp
 xmpd    out1  pd_ana vss  vss sg13_lv_nmos w=0.3u  l=0.5u  $ long, so its leakage at 125 C is far below the first-stage current
-
-* wire loads
-cout1   out1  vss   20f                                     $ estimated out1 wiring between the stages
-ccomp   comp  vss   15f                                     $ estimated wiring between R_z and C_c
 
 .ends lyntap_output

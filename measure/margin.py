@@ -43,20 +43,38 @@ def phase_margin(frequency, real, imag):
     return 180.0 + crossing_phase, unity
 
 
+def worst_margin(margins):
+    """(name, margin) of the smallest margin in a dict of name to margin."""
+    if not margins:
+        raise MeasureError("no margin to judge")
+    return min(margins.items(), key=lambda item: item[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table")
+    parser.add_argument("tables", nargs="+", help="one loop-gain table a condition")
     parser.add_argument("--real", required=True)
     parser.add_argument("--imag", required=True)
+    parser.add_argument("--names", nargs="+", help="one name a table: figures become phase_margin_NAME_deg and gbw_NAME_hz")
+    parser.add_argument("--worst-name", help="also print the smallest margin of all tables under this name")
     args = parser.parse_args(argv)
+    if args.names is None and len(args.tables) > 1 or args.names is not None and len(args.names) != len(args.tables):
+        parser.error("give one name for each table")
     try:
-        data = read(args.table, ["frequency", args.real, args.imag])
-        margin, unity = phase_margin(data["frequency"], data[args.real], data[args.imag])
+        found = {}
+        for index, path in enumerate(args.tables):
+            data = read(path, ["frequency", args.real, args.imag])
+            name = args.names[index] if args.names else None
+            found[name] = phase_margin(data["frequency"], data[args.real], data[args.imag])
+        worst = worst_margin({name: margin for name, (margin, _) in found.items()}) if args.worst_name else None
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    show("phase_margin_deg", margin)
-    show("gbw_hz", unity)
+    for name, (margin, unity) in found.items():
+        show(f"phase_margin_{name}_deg" if name else "phase_margin_deg", margin)
+        show(f"gbw_{name}_hz" if name else "gbw_hz", unity)
+    if worst is not None:
+        show(args.worst_name, worst[1])
     return 0
 
 

@@ -47,6 +47,46 @@ def settling_time(time, value, start, band=None, share=None, settled_for=None):
     return crossing - start
 
 
+def overshoot(time, value, start):
+    """How far the trace passes its final value after start, in the step's direction, in volts.
+
+    The step's direction is that from the value at start to the last sample.
+    A trace that never passes its final value gives 0.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must rise through at least two samples")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    after = value[time >= start]
+    step = after[-1] - after[0]
+    if step == 0:
+        raise MeasureError("the trace does not step")
+    return max(0.0, float(np.max((after - after[-1]) * np.sign(step))))
+
+
+def slew_rate(time, value, start, low=0.2, high=0.8):
+    """Mean rate of the step between low and high shares of it, in volts a second, signed."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    after = time >= start
+    times, values = time[after], value[after]
+    step = values[-1] - values[0]
+    if step == 0:
+        raise MeasureError("the trace does not step")
+    share = (values - values[0]) / step
+    crossings = []
+    for level in (low, high):
+        index = np.nonzero(share >= level)[0]
+        if not len(index) or index[0] == 0:
+            raise MeasureError(f"the trace never crosses {level:.0%} of its step")
+        upper = index[0]
+        s0, s1 = share[upper - 1], share[upper]
+        crossings.append(times[upper - 1] + (times[upper] - times[upper - 1]) * (level - s0) / (s1 - s0))
+    return (high - low) * step / (crossings[1] - crossings[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
@@ -56,14 +96,23 @@ def main(argv=None):
     parser.add_argument("--share", type=float, help="of the final value")
     parser.add_argument("--settled-for", type=float, help="seconds inside the band before the end")
     parser.add_argument("--name", required=True, help="figure printed, in us")
+    parser.add_argument("--overshoot-name", help="also print the overshoot under this name, in mV")
+    parser.add_argument("--slew-name", help="also print the 20 to 80 %% slew rate under this name, in V/us")
     args = parser.parse_args(argv)
     try:
         data = read(args.table, ["time", args.column])
-        seconds = settling_time(data["time"], data[args.column], args.start, args.band, args.share, args.settled_for)
+        time, value = data["time"], data[args.column]
+        seconds = settling_time(time, value, args.start, args.band, args.share, args.settled_for)
+        passed = overshoot(time, value, args.start) if args.overshoot_name else None
+        rate = slew_rate(time, value, args.start) if args.slew_name else None
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     show(args.name, seconds * 1e6)
+    if passed is not None:
+        show(args.overshoot_name, passed * 1e3)
+    if rate is not None:
+        show(args.slew_name, abs(rate) * 1e-6)
     return 0
 
 

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from measure.dc_error import errors_at, worst
-from measure.margin import phase_margin
-from measure.settle import settling_time
+from measure.margin import phase_margin, worst_margin
+from measure.settle import overshoot, settling_time, slew_rate
 from measure.table import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -75,6 +75,55 @@ def test_start_outside_the_run_fails():
         settling_time(time, value, 40e-6, band=1e-3)
 
 
+def ringing(zeta=0.3, start=2e-6, stop=40e-6, step=0.3, natural=2e6):
+    """Step response of a second-order system, peak overshoot exp(-pi zeta / sqrt(1 - zeta^2))."""
+    time = np.linspace(0, stop, 40001)
+    t = np.clip(time - start, 0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+    return time, 0.1 + step * response
+
+
+def test_overshoot_of_a_second_order_step():
+    time, value = ringing()
+    expected = 0.3 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.3 ** 2))
+    assert overshoot(time, value, 2e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_overshoot_of_a_falling_step_has_the_same_size():
+    time, value = ringing()
+    assert overshoot(time, 0.5 - value, 2e-6) == pytest.approx(overshoot(time, value, 2e-6), rel=1e-9)
+
+
+def test_overshoot_ignores_undershoot():
+    time, value = exponential()
+    assert overshoot(time, value, 2e-6) == 0
+    # a dip below the start is no overshoot of a rising step
+    value = value.copy()
+    value[(time > 2e-6) & (time < 2.1e-6)] = 0.05
+    assert overshoot(time, value, 2e-6) == 0
+
+
+def test_overshoot_of_a_flat_trace_fails():
+    time = np.linspace(0, 1e-5, 101)
+    with pytest.raises(MeasureError):
+        overshoot(time, np.full_like(time, 0.2), 1e-6)
+
+
+def test_slew_rate_of_a_ramp():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 0.1 + 0.3 * np.clip((time - 2e-6) / 1e-6, 0, 1)
+    assert slew_rate(time, value, 1e-6) == pytest.approx(0.3e6, rel=1e-3)
+    assert slew_rate(time, 0.5 - value, 1e-6) == pytest.approx(-0.3e6, rel=1e-3)
+
+
+def test_slew_rate_halves_with_a_slower_ramp():
+    time = np.linspace(0, 10e-6, 10001)
+    fast = 0.1 + 0.3 * np.clip((time - 2e-6) / 1e-6, 0, 1)
+    slow = 0.1 + 0.3 * np.clip((time - 2e-6) / 2e-6, 0, 1)
+    assert slew_rate(time, fast, 1e-6) / slew_rate(time, slow, 1e-6) == pytest.approx(2, rel=1e-3)
+
+
 # ============================================================================
 # phase margin
 # ============================================================================
@@ -99,6 +148,14 @@ def test_margin_falls_with_a_lower_second_pole():
     high = phase_margin(*two_pole(second=2e6))[0]
     low = phase_margin(*two_pole(second=0.5e6))[0]
     assert high > low + 10
+
+
+def test_worst_margin_in_both_orders():
+    assert worst_margin({"low": 60.0, "mid": 70.0, "high": 65.0}) == ("low", 60.0)
+    assert worst_margin({"high": 65.0, "mid": 70.0, "low": 60.0}) == ("low", 60.0)
+    assert worst_margin({"low": 70.0, "high": 55.0}) == ("high", 55.0)
+    with pytest.raises(MeasureError):
+        worst_margin({})
 
 
 def test_inverted_loop_fails():
@@ -172,3 +229,43 @@ def test_margin_command_line():
     result = run("margin", CASES / "loop.txt", "--real", "t_re", "--imag", "t_im")
     assert result.returncode == 0, result.stderr
     assert "phase_margin_deg = " in result.stdout and "gbw_hz = " in result.stdout
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def write_loop(path, **poles):
+    frequency, real, imag = two_pole(points=181, **poles)
+    rows = "\n".join(f"{f:.6e} {r:.6e} {i:.6e}" for f, r, i in zip(frequency, real, imag))
+    path.write_text("frequency t_re t_im\n" + rows + "\n")
+    return path
+
+
+def test_margin_command_line_takes_the_worst_of_named_tables(tmp_path):
+    late = write_loop(tmp_path / "late.txt", second=4e6)
+    result = run("margin", CASES / "loop.txt", late, "--names", "early", "late",
+                 "--worst-name", "phase_margin_deg", "--real", "t_re", "--imag", "t_im")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["phase_margin_late_deg"] > found["phase_margin_early_deg"] + 10
+    assert found["phase_margin_deg"] == found["phase_margin_early_deg"]
+    swapped = figures(run("margin", late, CASES / "loop.txt", "--names", "late", "early",
+                          "--worst-name", "phase_margin_deg", "--real", "t_re", "--imag", "t_im").stdout)
+    assert swapped["phase_margin_deg"] == found["phase_margin_early_deg"]
+
+
+def test_margin_command_line_fails_on_a_missing_table(tmp_path):
+    result = run("margin", CASES / "loop.txt", tmp_path / "none.txt", "--names", "a", "b",
+                 "--worst-name", "phase_margin_deg", "--real", "t_re", "--imag", "t_im")
+    assert result.returncode != 0 and "phase_margin_deg" not in result.stdout
+
+
+def test_settle_command_line_prints_overshoot_and_slew():
+    result = run("settle", CASES / "step.txt", "--column", "v(pad)", "--start", "1e-6", "--band", "1e-3",
+                 "--name", "settle_us", "--overshoot-name", "overshoot_mv", "--slew-name", "slew_v_per_us")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["overshoot_mv"] == 0
+    # 0.3 V exponential of 1 us: 20 to 80 % in ln(4) us
+    assert found["slew_v_per_us"] == pytest.approx(0.18 / np.log(4), rel=1e-2)
