@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIG  := signoff/lyntap.toml
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all ctrl gmid sizing sim optable crossings pytest signoff test pending clean
+.PHONY: all ctrl layout layout-png gmid sizing sim optable crossings pytest signoff test pending clean
 
 all: ctrl
 
@@ -23,6 +24,19 @@ build/ctrl/lyntap_ctrl.json: rtl/lyntap_ctrl.sv scripts/ctrl_synth.ys
 
 ctrl: build/ctrl/lyntap_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/lyntap_ctrl.json cells/lyntap_ctrl.spice
+
+# ============================================================================
+# Layout
+# ============================================================================
+# The core's GDS is built, never committed. The kit's PCells need the klayout
+# module, which the Python named by PYTHON_EXE carries.
+
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout and gdstk modules" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/lyntap_core.py build/gds/lyntap_core.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lyntap_core.gds doc/lyntap_core.png
 
 # ============================================================================
 # Sizing
@@ -58,6 +72,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	$(SIGNOFF) run signoff/lyntap_core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff

@@ -23,8 +23,8 @@ xm2a    sense2a inn     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ matches xm
 xm2b    sense2b inn     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ matches xm1b
 
 * mirror load
-xm3     diode   diode   vss   vss sg13_lv_nmos w=3u    l=12u        $ 36 um2 for offset, V_GS mid-window: 0.19 V at fast_hot, 0.33 V at slow_cold
-xm4     out1    diode   vss   vss sg13_lv_nmos w=3u    l=12u        $ matches xm3
+xm3     diode   diode   vss   vss sg13_lv_nmos w=3u    l=12u ng=2   $ 36 um2 for offset, V_GS mid-window: 0.19 V at fast_hot, 0.33 V at slow_cold, two 1.5 um fingers for the common centroid
+xm4     out1    diode   vss   vss sg13_lv_nmos w=3u    l=12u ng=2   $ matches xm3, two 1.5 um fingers for the common centroid
 
 * copies of the sense currents
 xmc1a   sense1a sense1a vss   vss sg13_lv_nmos w=0.5u  l=20u        $ long and narrow: at 50 nA its V_GS sits near V_GS3
@@ -91,7 +91,7 @@ xmb1_14 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 xmb1_15 tail    fall    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 
 * boost from rise
- xmb2_1  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
+xmb2_1  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 xmb2_2  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 xmb2_3  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 xmb2_4  tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
@@ -110,5 +110,15 @@ xmb2_15 tail    rise    limit vdd sg13_lv_pmos w=0.15u l=3u         $ boost unit
 * power-down pull-ups on both gate lines
 xmpd1   fall    pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
 xmpd2   rise    pd_n    vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u      $ switch only, carries no current
+
+* dummies at the row ends of the pair and the mirror load
+xdp1    sense1a vdd     sense1a vdd sg13_lv_pmos w=2.5u  l=1u       $ pair dummy beside xm1a, both strips on its drain
+xdp2    sense2a vdd     sense2a vdd sg13_lv_pmos w=2.5u  l=1u       $ pair dummy beside xm2a, both strips on its drain
+xdp3    sense2b vdd     sense2b vdd sg13_lv_pmos w=2.5u  l=1u       $ pair dummy beside xm2b, both strips on its drain
+xdp4    sense1b vdd     sense1b vdd sg13_lv_pmos w=2.5u  l=1u       $ pair dummy beside xm1b, both strips on its drain
+xdn1    diode   vss     diode vss sg13_lv_nmos w=1.5u  l=12u        $ load dummy beside xm3, both strips on its drain
+xdn2    out1    vss     out1  vss sg13_lv_nmos w=1.5u  l=12u        $ load dummy beside xm4, both strips on its drain
+xdn3    diode   vss     diode vss sg13_lv_nmos w=1.5u  l=12u        $ load dummy beside xm3 in the other row
+xdn4    out1    vss     out1  vss sg13_lv_nmos w=1.5u  l=12u        $ load dummy beside xm4 in the other row
 
 .ends lyntap_input

@@ -16,6 +16,8 @@ xm7e    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
 xm7f    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
 xm7g    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
 xm7h    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u
+xmdum1  vdd   vdd   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ dummy at the left end of the mirror row, off
+xmdum2  vdd   vdd   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ dummy at the right end of the mirror row, off
 
 * The pull-up shares the boost of the rising side, so the driver stays on
 * at the end of a rising slew. Keep the fingers of xmob and xmol under

@@ -35,6 +35,8 @@ VIA2      = (29, 0)
 METAL3    = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
 NWELL     = (31, 0)
 
 _made = {}
