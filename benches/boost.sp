@@ -26,7 +26,7 @@ Einn    inn    cm     diff 0 -0.5
 Vout1   out1   0      {vout1}
 
 xbias   ibias vbp pd_ana pd_n vdd 0 lyntap_bias
-xdut    inp inn out1 vbp pd_n vdd 0 lyntap_input
+xdut    inp inn out1 rise vbp pd_n vdd 0 lyntap_input
 
 .control
 set num_threads=1
