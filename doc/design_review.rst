@@ -87,3 +87,43 @@ The following faults of the plan were found while the first circuit was built. T
    * - Closed mux switch at fast_hot
      - Gate tunnelling of the closed 0.15/4 um NMOS puts about 4 nA into the selected node, which the plan's leakage budget does not count
      - None needed for the locked rows: the leakage row counts deselected nodes, and the DC error row runs at the slow corner
+
+3. Review of the first circuit
+------------------------------
+
+The first circuit, with every locked row met on the schematic at the four corners, was reviewed by reading its netlists and benches and by runs outside CI. The table below lists each finding with its case, severity, the fix taken and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The class-A pull-up limits the rising step, and out1 collapses behind it
+     - 0.1 to 0.4 V step into 50 pF: the pad overshoots by 103 mV and settles in 6.4 us at typical
+     - High
+     - The pull-up shares the boost of the rising side: xmob (four 1.5/1 um fingers on the rise line) sources into out through its own limiter xmol of sixteen 4/2 um units
+     - own row overshoot (settle bench at 5, 20 and 50 pF, every corner, extracted core); settle_us at each load and the wakeup bench's glitch_mv recorded
+   * - The settling loop runs boosted, where the phase-margin row does not look
+     - Tail held at 4 I_B with 50 pF at typical leaves 49.7 deg
+     - High
+     - The output stage's share of the boost raises g_m6 with the tail, so the second pole moves with GBW. A standing sink on the copy diodes was not added, because it would widen the dead zone of the boost and the overshoot row is met without it
+     - stability bench: margins with the tail held at 2 I_B and 4 I_B (a current into the tail node) and with the rise line held (the tail and the output share together), at every corner and load, recorded in the run record
+   * - The plan's own latch-up and wide-metal checks would copy signoff's
+     - A bare NMOS with no substrate tie already fails signoff's drc through the kit's LU.b
+     - Medium
+     - No rule check of the project's own; the substrate ties of both stages are placed from one list each
+     - fault no_substrate_ties of the core's configuration, which fails drc
+   * - The phase-margin row is measured at one input level
+     - At 0.1 V and 125 C the driver nears triode; at the top of the range the first stage falls to 25 dB at fast_hot
+     - Medium
+     - The stability bench measures at 0.1 V, 0.3 V and VDD - 0.65 V and gives the worst margin to the row
+     - phase_margin row (phase_margin_deg is the worst of the three levels); a0 and a1 at each level printed
+   * - The pair's drain headroom at 0.1 V in rests on ss and ff only
+     - sf at 125 C and 1.08 V leaves xm1 121.5 mV of V_SD, under 4 U_T
+     - Low
+     - The crossings include sf and fs at 125 C and 1.08 V for the operating and dc_error benches
+     - make crossings, on the schematic and on the extracted core, recorded in the run record

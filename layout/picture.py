@@ -11,10 +11,12 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
-def main(source, target, width=900, height=700):
+def main(source, target, width=1100, height=360):
     view = lay.LayoutView()
     view.load_layout(source)
     view.load_layer_props(LAYER_PROPERTIES)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(target, width, height)
