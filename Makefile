@@ -60,13 +60,17 @@ optable:
 	$(SIGNOFF) sim $(CONFIG) operating -j $(JOBS) --out build/optable
 
 # Crossings of the specification's ranges, outside CI. CROSSINGS_FLAGS=--schematic
-# runs them on the schematic where the core is drawn.
+# runs them on the schematic where the core is drawn. Only dc_error takes
+# mismatch samples, because --samples would give every bench that many.
 CROSSING_CORNERS := cross_ss_cold_high,cross_ff_hot_low,cross_ss_bcs_hot_low,cross_ff_wcs_hot_high,cross_sf_hot_low,cross_fs_hot_low
 CROSSINGS_FLAGS  ?=
+CROSSINGS_OUT    ?= build/crossings
 
 crossings:
-	$(SIGNOFF) sim doc/crossings.toml route settle stability wakeup boost operating dc_error \
-		--corner $(CROSSING_CORNERS) --samples 50 -j $(JOBS) --out build/crossings $(CROSSINGS_FLAGS)
+	$(SIGNOFF) sim doc/crossings.toml route settle stability wakeup boost operating \
+		--corner $(CROSSING_CORNERS) -j $(JOBS) --out $(CROSSINGS_OUT) $(CROSSINGS_FLAGS)
+	$(SIGNOFF) sim doc/crossings.toml dc_error \
+		--corner $(CROSSING_CORNERS) --samples 50 -j $(JOBS) --out $(CROSSINGS_OUT)/dc_error $(CROSSINGS_FLAGS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

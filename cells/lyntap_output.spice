@@ -5,7 +5,7 @@
 .subckt lyntap_output out1 rise out vbp pd_ana vdd vss
 
 * driver
-xm6     out   out1  vss   vss sg13_lv_nmos w=6u    l=0.4u  $ V_GS 2 to 63 mV above V_GS3 over the corners, so xm4 keeps V_DS at fast_hot
+xm6     out   out1  vss   vss sg13_lv_nmos w=10u   l=0.4u ng=2 $ two 5 um fingers: out1 keeps 150 mV at fast_hot with 0.43 V in, and xm1 keeps 148 mV of V_SD at sf, 125 C, 1.08 V with 0.1 V in, both above 4 U_T
 
 * load, eight units of the vbp mirror
 xm7a    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ unit 4/2 of lyntap_bias, 1 uA each

@@ -182,12 +182,18 @@ def draw(labels=True):
     gates = [MOB_X + 0.84 + MOB_PITCH * index for index in range(4)]
     bar(cell, gates[0] - 0.5, gates[-1] + 0.5, gates)
 
-    # driver xm6, turned so that its 6 um finger lies along the band
-    place(cell, pcells.device("nmos", w="6u", l="0.4u", ng=1), M6_X + 6.0, M6_Y, turned=True)
-    box(cell, m1, M6_X, RAIL_TOP, M6_X + 6.0, M6_Y + 0.23)
-    for x in (M6_X + 0.5, M6_X + 3.0, M6_X + 5.5):
+    # driver xm6, two 5 um fingers turned to lie along the band: source,
+    # drain and source strips from the bottom, the upper source taken to the
+    # rail at the left end and both gates joined at the right end
+    place(cell, pcells.device("nmos", w="10u", l="0.4u", ng=2), M6_X + 5.0, M6_Y, turned=True)
+    box(cell, m1, M6_X, RAIL_TOP, M6_X + 5.0, M6_Y + 0.23)
+    for x in (M6_X + 0.5, M6_X + 2.5, M6_X + 4.5):
         via(cell, 1, x, M6_Y + 0.93)
-    box(cell, POLY, M6_X + 6.0, M6_Y + 0.34, OUT1_X + 0.22, M6_Y + 0.74)
+    box(cell, m1, M6_X - 0.6, 0.33, M6_X - 0.1, 1.27)
+    box(cell, m1, M6_X - 0.6, 0.33, M6_X - 0.3, M6_Y + 1.79)
+    box(cell, m1, M6_X - 0.6, M6_Y + 1.63, M6_X + 0.5, M6_Y + 1.79)
+    box(cell, POLY, M6_X + 5.1, M6_Y + 0.34, M6_X + 5.5, M6_Y + 1.52)
+    box(cell, POLY, M6_X + 5.1, M6_Y + 0.34, OUT1_X + 0.22, M6_Y + 0.74)
     gate_contact(cell, OUT1_X, M6_Y + 0.54)
 
     # power-down clamp xmpd, drain on the left
