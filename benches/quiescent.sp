@@ -26,7 +26,9 @@ vclk2   ck1      0   pulse(0 {vdd} 10u  0.2n 0.2n 9.8n 20n)
 vddctrl vddctrl 0   pwl(0 0 1u {vdd})
 xctrl   clk   rst_n sel0  sel1  pd    cch0  cch1  cch2  cch3  cpd   vddctrl 0 lyntap_ctrl
 
-.options method=gear reltol=1e-4
+* rshunt puts 1 TOhm from every node to ground. Without it the route bench
+* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save i(vdd) i(vddctrl)

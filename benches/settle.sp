@@ -20,7 +20,9 @@ vsel0   sel0_src 0  0
 vsel1   sel1_src 0  0
 vclk    clk_src  0  pulse(0 {vdd} 2u 0.2n 0.2n 9.8n 20n 5)
 
-.options method=gear reltol=1e-4
+* rshunt puts 1 TOhm from every node to ground. Without it the route bench
+* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -43,3 +43,27 @@ Fix: the whole-circuit benches ramp the supply and the reference from zero in th
 With the clock free-running from the start, the quiescent bench had not finished after 13 minutes of CPU time at typical. Each clock edge costs many time points in the gate netlist.
 
 Fix: the clock sets the state in one burst, stops while the buffer settles, and runs freely from 10 us through the 1.5 us average (75 cycles). The bench now takes 180 s of CPU time (CI run of signoff run, typical).
+
+## 8. Pair headroom at 0.1 V in at sf, 125 C, 1.08 V
+
+At cross_sf_hot_low (slow NMOS, fast PMOS, 1.08 V, 125 C, wcs) with 0.1 V in, xm1 keeps 121 mV of V_SD, under the 4 U_T of 137 mV that the pair drains must keep (operating bench, and Departures from the published micropower op-amp, section 2). The first-stage gain falls to 26.2 dB and the loop gain to 38.6 dB at 0.1 V in (stability bench). Against cross_ss_bcs_hot_low, which differs in the PMOS and the passives only, the fast PMOS pair sets the tail 63 mV lower (V_SD of the tail 680 mV against 617 mV), while out1, set by the slow NMOS driver, falls only from 305 to 279 mV, so the pair loses 37 mV of drain headroom. No row is missed: the DC error stays within 2.63 mV and the margin is 65.9 deg (Run record of the first circuit, section 6).
+
+Fix: the driver xm6 is 10/0.4 um, drawn as two 5 um fingers, in place of one 6/0.4 um finger. Its lower V_GS sets out1 lower, so xm1 keeps 148 mV at cross_sf_hot_low with 0.1 V in, while out1, the V_DS of xm4, keeps 150 mV at fast_hot with 0.43 V in (operating bench, schematic, `signoff sim doc/crossings.toml operating --corner cross_sf_hot_low --schematic` and `signoff sim signoff/lyntap.toml operating --corner fast_hot --schematic`). Drivers of 9/0.4 um in three fingers and 12/0.4 um in four fingers gave 132 and 149 mV at sf, and 12/0.4 um in two fingers left out1 at 137 mV at fast_hot. The phase margin at fast_hot and 50 pF rose from 62.1 to 65.1 deg with the larger g_m6 (stability bench, schematic).
+
+## 9. Overshoot of a rising step at 50 pF
+
+The first circuit's pull-up was the load alone, eight 4/2 um units at 8 uA. At 50 pF the pad rose at I7/(C_L + C_c) while the boosted first stage drove out1 down to about 0.08 V, and out1 then had to climb back by V_GS6 while the load kept lifting the pad. A 0.1 to 0.4 V step overshot by 101 mV and settled in 6.39 us at typical (block runs of the core with its bias and isolation resistor, stepped from 10 kOhm, with no share in the output stage).
+
+Fix: the pull-up shares the boost of the rising side. xmob, four 1.5/1 um fingers on the rise line, sources into out through its own limiter xmol of sixteen 4/2 um units, so the driver stays on at the end of the slew. The block runs gave at most 14.8 mV of overshoot over the four corners, both step directions and 5 to 50 pF. The overshoot row holds this on the extracted core.
+
+## 10. A wide single finger in the kit's PMOS model
+
+The first cut of the share drew xmob as one 22.5/3 um finger and xmol as one 120/2 um finger. The share then carried 0.17 uA instead of about 15 uA, and the overshoot at 50 pF stayed at 72 mV. Single devices at typical on the vbp mirror showed the cause: a lone 120/2 um lv PMOS carries 0.14 uA and a 40/2 um one 0.8 uA, where 30 fingers of 4/2 um carry 30 uA. The kit's lv MOS model is not valid for a finger much wider than about 10 um.
+
+Fix: every finger of xmob and xmol is at most 4 um wide (ng = 4 and 16), and the layout never draws a finger wider than the schematic's.
+
+## 11. Mirror load of one finger a device
+
+The first layout of the input stage drew the load as one row of dummy, xm3, xm4 and dummy, each one 3/12 um finger. That row is symmetric but has no common centroid, which one finger a device cannot have.
+
+Fix: xm3 and xm4 are each two 1.5/12 um fingers, in two rows of dummy, A, B, dummy over dummy, B, A, dummy. The narrower fingers raise V_GS3 by 4 to 10 mV over the corners and leave the first-stage gain and the phase margin unchanged (operating and stability benches, schematic, typical, slow_cold and fast_hot).
