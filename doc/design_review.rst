@@ -33,7 +33,7 @@ The plan of the tap was reviewed before design work by working concrete cases th
    * - Phase margin below 55 degrees at fast_hot with 50 pF
      - g_m down by a quarter at 125 C, C_c and R_iso at bcs, a large driver on out1 and a standing boost leave about 51 degrees
      - High
-     - Short driver (6/0.4 um, well under 0.5 pF), C_c of 6.5 pF, standing boost held near zero by the dead zone of the PMOS rectifier
+     - Short driver (10/0.4 um in two 5 um fingers, well under 0.5 pF), C_c of 6.5 pF, standing boost held near zero by the dead zone of the PMOS rectifier
      - stability bench at every corner with 5, 20 and 50 pF (61.9 degrees worst, fast_hot and 50 pF, schematic, CI run of signoff run)
    * - Planted shorted nulling resistor is not caught
      - Without R_z the right-half-plane zero sits twenty times above crossover and costs only 2 to 4 degrees
@@ -125,5 +125,5 @@ The first circuit, with every locked row met on the schematic at the four corner
    * - The pair's drain headroom at 0.1 V in rests on ss and ff only
      - sf at 125 C and 1.08 V leaves xm1 121.5 mV of V_SD, under 4 U_T
      - Low
-     - The crossings include sf and fs at 125 C and 1.08 V for the operating and dc_error benches
+     - The crossings include sf and fs at 125 C and 1.08 V for the operating and dc_error benches. They showed xm1 at 121 mV there, and the driver became 10/0.4 um in two fingers, which keeps 148 mV
      - make crossings, on the schematic and on the extracted core, recorded in the run record

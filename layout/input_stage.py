@@ -557,10 +557,4 @@ def draw(labels=True):
 # ============================================================================
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    top, _ = draw()
-    library = gdstk.Library("lyntap_input")
-    library.add(*pcells.every_cell(top))
-    path = os.path.join(root, "build", "gds", "lyntap_input.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    library.write_gds(path)
+    pcells.write(draw()[0], sys.argv[1] if len(sys.argv) > 1 else "build/gds/lyntap_input.gds")

@@ -112,15 +112,5 @@ def draw():
     return core
 
 
-def main(path):
-    core = draw()
-    library = gdstk.Library()
-    library.add(*pcells.every_cell(core))
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = core.bounding_box()
-    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lyntap_core.gds")
+    pcells.write(draw(), sys.argv[1] if len(sys.argv) > 1 else "build/gds/lyntap_core.gds")

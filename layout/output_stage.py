@@ -270,15 +270,5 @@ def draw(labels=True):
     return cell, pins
 
 
-def main(path):
-    cell, _ = draw()
-    library = gdstk.Library()
-    library.add(*pcells.every_cell(cell))
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lyntap_output.gds")
+    pcells.write(draw()[0], sys.argv[1] if len(sys.argv) > 1 else "build/gds/lyntap_output.gds")

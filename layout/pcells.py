@@ -73,3 +73,13 @@ def device(kind, **params):
 def every_cell(top):
     """The top cell and every cell below it, for a gdstk Library."""
     return [top, *top.dependencies(True)]
+
+
+def write(top, path):
+    """The top cell and every cell below it as a GDS file."""
+    library = gdstk.Library()
+    library.add(*every_cell(top))
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")

@@ -14,10 +14,25 @@ The kit's lv NMOS has an Early voltage of about 3 V even at L = 12 um, and its o
 
 ## 4. The second stage this forces
 
-An NMOS common-source stage (6/0.4 um driver, 8 uA PMOS load) follows the pair and supplies the remaining gain. It brings the usual Miller compensation with it: 6.5 pF of cap_cmim in two equal units in series with a 6.5 kOhm rppd nulling resistor. The driver is short, so it adds little capacitance on out1, and its V_GS sits 2 to 63 mV above V_GS3 over the corners (single devices at 8 uA and 0.4 uA, schematic). The isolation resistor in front of the pad bounds the phase lag of a large load. The whole loop gain is 62.1 dB at typical, 64.6 dB at slow_cold, 58.9 dB at slow_hot and 53.1 dB at fast_hot (stability bench). The second stage is slew-limited at I7/(C_L + C_c), about 0.3 V/us at 20 pF, and that limit does not grow with the boost.
+An NMOS common-source stage (10/0.4 um driver in two fingers, 8 uA PMOS load) follows the pair and supplies the remaining gain. It brings the usual Miller compensation with it: 6.5 pF of cap_cmim in two equal units in series with a 6.5 kOhm rppd nulling resistor. The driver is short, so it adds little capacitance on out1, and its V_GS sits 2 to 63 mV above V_GS3 over the corners (single devices at 8 uA and 0.4 uA, schematic). The isolation resistor in front of the pad bounds the phase lag of a large load. The whole loop gain is 62.1 dB at typical, 64.6 dB at slow_cold, 58.9 dB at slow_hot and 53.1 dB at fast_hot (stability bench). The second stage is slew-limited at I7/(C_L + C_c), about 0.3 V/us at 20 pF, and that limit does not grow with the boost.
 
 ## 5. How the boost grows with input difference
 
 A mirror load offers only I1, so each pair device carries two sense fingers of 1/8 of its width. The side currents are compared in the PMOS domain. An NMOS rectifier as planned idled its excess diodes near zero V_GS, and their mirrors leaked enough at fast_hot for a standing boost of 28 % of I_B. Each rectifier now compares a copy of its own side with a PMOS source that can carry about 1.4 times the other side (1.38 to 1.56 over the corners, in block runs of the input stage). Below that ratio the gate line stays near vdd and no boost flows. Above it the boost rises with k of about 0.78 (15:2 over the excess diodes, boost bench, schematic) until a limiter of three tail units caps it at 3 I_B.
 
 The boost therefore has a dead zone. The tail doubles at 67 mV of input difference at typical, 57 mV at slow_cold and about 90 mV at 125 C (boost bench), against 54 mV for the ideal weak-inversion form with k = 0.75. Small signals see the quiescent tail alone, so the small-signal GBW and phase margin are those of the 1 uA tail.
+
+## 6. What the boost buys
+
+The boost was first drawn in the input stage alone. The output stage now shares the boost of the rising side, so its pull-up grows with the tail. The table below gives the rising step of the settle bench at typical for three circuits: the first circuit, the present circuit, and the present circuit without any boost. In the copy without boost, the thirty boost units of the input stage (xmb1_1 to xmb2_15) and the output stage's share (xmob, with its limiter xmol) were removed, and the rectifiers and the tail limiter were left idle. Runs: `signoff sim signoff/lyntap.toml settle --corner typical --at cload=20p,50p --schematic`, schematic, in three copies of the project with the present benches and configuration, one holding the cells of the first circuit (with its estimated wire loads), one the present cells and one those cells without the boost.
+
+| Circuit | Load | Slew rate, 20 to 80 % | Settling to 1 mV | Overshoot |
+|---|---|---|---|---|
+| First circuit       | 20 pF | 0.204 V/us | 3.58 us |  24.1 mV |
+| First circuit       | 50 pF | 0.125 V/us | 6.42 us | 102.8 mV |
+| Present circuit     | 20 pF | 0.247 V/us | 3.62 us |   0.0 mV |
+| Present circuit     | 50 pF | 0.234 V/us | 3.54 us |   6.7 mV |
+| Present, no boost   | 20 pF | 0.110 V/us | 4.00 us |   0.0 mV |
+| Present, no boost   | 50 pF | 0.102 V/us | 5.14 us |  10.7 mV |
+
+The boost more than doubles the rising slew rate, to 0.247 V/us at 20 pF and 0.234 V/us at 50 pF against about 0.1 V/us without it. With the boost in the input stage alone, the slew rate falls to 0.125 V/us at 50 pF, and the step overshoots by 103 mV and settles later than with no boost at all. Shared with the output stage, the boost settles a 50 pF step in 3.54 us against 5.14 us, while at 20 pF it gains only 0.38 us, because the last millivolt is set by the small-signal loop, which the boost leaves alone.
