@@ -58,3 +58,31 @@ The CI run of `make test` on a clean clone took 5 minutes 13 seconds on 8 cores 
 | leakage    |   1 | 0.8 s | 0.8 s |
 
 The whole-circuit transients take 90 % of the time, because every clock edge of the gate netlist costs many time points.
+
+## 6. Crossings on the schematic
+
+The crossings pair ends of the process, supply, temperature and passive ranges that the four locked corners keep apart. They run once outside CI, on the circuit whose output stage shares the boost of the rising side and whose estimated wire loads are taken out. The table below gives each crossing against the rows. Runs: `signoff sim doc/crossings.toml route settle stability wakeup boost operating --corner CROSSINGS --schematic` and `signoff sim doc/crossings.toml dc_error --corner CROSSINGS --samples 50 --schematic`, schematic, where CROSSINGS names the six crossings. These are the two parts of `make crossings CROSSINGS_FLAGS=--schematic`. The target itself was stopped after 28 minutes, because its `--samples 50` also draws 50 mismatch samples of every other bench at every crossing, about 27 hours of CPU. The DC error row keeps its own temperatures, so its 50 samples run at -40 and 125 C at each crossing.
+
+| Row | cross_ss_cold_high | cross_ff_hot_low | cross_ss_bcs_hot_low | cross_ff_wcs_hot_high | cross_sf_hot_low | cross_fs_hot_low |
+|---|---|---|---|---|---|---|
+| Process, supply, temperature | ss, 1.32 V, -40 C | ff, 1.08 V, 125 C | ss, 1.08 V, 125 C | ff, 1.32 V, 125 C | sf, 1.08 V, 125 C | fs, 1.08 V, 125 C |
+| Passives (res, cap, hbt) | wcs | bcs | bcs | wcs | wcs | wcs |
+| Channels routed within 8 mV | 4 | 4 | 4 | 4 | 4 | 4 |
+| settle_us, 5 pF | 3.59 | 4.32 | 4.60 | 5.14 | 5.26 | 5.50 |
+| settle_us, 20 pF | 3.40 | 4.03 | 4.23 | 4.79 | 4.87 | 5.12 |
+| settle_us, 50 pF | 3.37 | 3.04 | 4.65 | 4.58 | 4.69 | 4.96 |
+| overshoot_mv, 5 pF | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| overshoot_mv, 20 pF | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| overshoot_mv, 50 pF | 1.0 | 5.0 | 12.4 | 0.3 | 0.8 | 0.5 |
+| Worst phase margin | 66.5 deg (50 pF) | 62.2 deg (50 pF) | 61.6 deg (50 pF) | 66.3 deg (50 pF) | 65.9 deg (50 pF) | 66.1 deg (50 pF) |
+| wake_us | 3.90 | 4.12 | 4.17 | 5.72 | 4.65 | 5.08 |
+| k | 0.789 | 0.766 | 0.768 | 0.777 | 0.769 | 0.770 |
+| tail_ratio | 3.56 | 3.11 | 3.13 | 3.27 | 2.99 | 3.29 |
+| doubling_mv | 54.8 | 90.1 | 90.6 | 87.4 | 90.5 | 87.4 |
+| DC error yield within 8 mV | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Worst DC error | 2.53 mV | 3.00 mV | 2.41 mV | 3.07 mV | 2.63 mV | 2.67 mV |
+| V_SD xm1 and xm2, 0.1 V in | 194 and 263 mV | 175 and 184 mV | 158 and 203 mV | 205 and 214 mV | 121 and 156 mV | 214 and 232 mV |
+
+Every row of the specification and every own row that these benches judge is met at the six crossings. The stretch row of 5 us is set at typical alone, so the 5.50 us of cross_fs_hot_low at 5 pF misses no limit. One design condition is missed: at cross_sf_hot_low with 0.1 V in, xm1 keeps 121 mV of V_SD, under the 4 U_T (137 mV at 125 C) that the pair drains must keep (Departures from the published micropower op-amp, section 2). There the first-stage gain falls to 26.2 dB and the loop gain to 38.6 dB, against 36.3 and 58.7 dB at 0.3 V in (stability bench), while the DC error stays within 2.63 mV. No row covers the held boost, and with the tail held at 4 I_B the margin at 50 pF is 44.2 deg at cross_ss_bcs_hot_low and 50.2 to 56.3 deg at the other crossings.
+
+The plain runs took 3,450 s of CPU and 14.7 minutes on 4 cores, and the DC error samples 580 s and 2.6 minutes. Route, settle and wakeup took 3,370 s of that, with the longest run 128 s (route).
