@@ -52,11 +52,11 @@ sizing: gmid
 # Simulation and sign-off
 # ============================================================================
 
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) route settle wakeup quiescent stability boost offset --corner typical -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
-optable:
+optable: layout
 	$(SIGNOFF) sim $(CONFIG) operating -j $(JOBS) --out build/optable
 
 # Crossings of the specification's ranges, outside CI. CROSSINGS_FLAGS=--schematic
@@ -66,7 +66,7 @@ CROSSING_CORNERS := cross_ss_cold_high,cross_ff_hot_low,cross_ss_bcs_hot_low,cro
 CROSSINGS_FLAGS  ?=
 CROSSINGS_OUT    ?= build/crossings
 
-crossings:
+crossings: layout
 	$(SIGNOFF) sim doc/crossings.toml route settle stability wakeup boost operating \
 		--corner $(CROSSING_CORNERS) -j $(JOBS) --out $(CROSSINGS_OUT) $(CROSSINGS_FLAGS)
 	$(SIGNOFF) sim doc/crossings.toml dc_error \
@@ -75,7 +75,7 @@ crossings:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run signoff/lyntap_core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 

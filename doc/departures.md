@@ -10,11 +10,13 @@ The PMOS pair has its bulk on vdd, so the body effect raises V_SG at the top of 
 
 ## 3. Lower intrinsic gain
 
-The kit's lv NMOS has an Early voltage of about 3 V even at L = 12 um, and its output conductance falls only as the square root of L. The first stage with its mirror load gives 38.0 dB at typical, 36.6 dB at slow_hot and 30.3 dB at fast_hot, short of the 40 dB planned (stability bench, 0.3 V in, schematic). Loads from 2/8 to 6/24 um were tried in block runs of the input stage while it was sized, and none did better. A single stage cannot reach the 60 dB of loop gain that the DC error budget needs.
+The kit's lv NMOS has an Early voltage of about 3 V even at L = 12 um, and its output conductance falls only as the square root of L. The first stage with its mirror load gives 38.1 dB at typical, 36.5 dB at slow_hot and 24.5 dB at fast_hot, short of the 40 dB planned (stability bench, 0.3 V in, extracted core, CI run of `make test`). At fast_hot xm4 works with only about 160 mV of V_DS, which the pair's headroom at sf leaves to it (section 4). Loads from 2/8 to 6/24 um were tried in block runs of the input stage while it was sized, and none did better. A single stage cannot reach the 60 dB of loop gain that the DC error budget needs.
 
 ## 4. The second stage this forces
 
-An NMOS common-source stage (10/0.4 um driver in two fingers, 8 uA PMOS load) follows the pair and supplies the remaining gain. It brings the usual Miller compensation with it: 6.5 pF of cap_cmim in two equal units in series with a 6.5 kOhm rppd nulling resistor. The driver is short, so it adds little capacitance on out1, and its V_GS sits 2 to 63 mV above V_GS3 over the corners (single devices at 8 uA and 0.4 uA, schematic). The isolation resistor in front of the pad bounds the phase lag of a large load. The whole loop gain is 62.1 dB at typical, 64.6 dB at slow_cold, 58.9 dB at slow_hot and 53.1 dB at fast_hot (stability bench). The second stage is slew-limited at I7/(C_L + C_c), about 0.3 V/us at 20 pF, and that limit does not grow with the boost.
+An NMOS common-source stage (10/0.4 um driver in two fingers, 8 uA PMOS load) follows the pair and supplies the remaining gain. It brings the usual Miller compensation with it: 6.5 pF of cap_cmim in two equal units in series with a 6.5 kOhm rppd nulling resistor. The driver is short, so it adds little capacitance on out1, and its V_GS sets out1 inside the window of section 2 at every corner and crossing: xm1 keeps 148 mV of V_SD at sf, 125 C, 1.08 V with 0.1 V in, and out1 keeps 150 mV at fast_hot with 0.43 V in (operating bench). The isolation resistor in front of the pad bounds the phase lag of a large load. The loop gain at 0.3 V in is 62.3 dB at typical, 65.0 dB at slow_cold, 58.9 dB at slow_hot and 47.5 dB at fast_hot (stability bench, extracted core, CI run of `make test`).
+
+A class-A load alone would limit every rising step to I7/(C_L + C_c), 0.14 V/us at 50 pF, while the boosted first stage pulled out1 to vss behind it. The pull-up therefore shares the boost of the rising side: xmob, on the rise line, sources into out through its own limiter xmol of sixteen tail units, so the pull-up grows with the tail and the driver stays on at the end of the slew. At rest the rise line carries nothing, and the quiescent current is unchanged (10.96 uA at typical, quiescent bench).
 
 ## 5. How the boost grows with input difference
 

@@ -48,7 +48,7 @@ Fix: the clock sets the state in one burst, stops while the buffer settles, and 
 
 At cross_sf_hot_low (slow NMOS, fast PMOS, 1.08 V, 125 C, wcs) with 0.1 V in, xm1 keeps 121 mV of V_SD, under the 4 U_T of 137 mV that the pair drains must keep (operating bench, and Departures from the published micropower op-amp, section 2). The first-stage gain falls to 26.2 dB and the loop gain to 38.6 dB at 0.1 V in (stability bench). Against cross_ss_bcs_hot_low, which differs in the PMOS and the passives only, the fast PMOS pair sets the tail 63 mV lower (V_SD of the tail 680 mV against 617 mV), while out1, set by the slow NMOS driver, falls only from 305 to 279 mV, so the pair loses 37 mV of drain headroom. No row is missed: the DC error stays within 2.63 mV and the margin is 65.9 deg (Run record of the first circuit, section 6).
 
-Fix: the driver xm6 is 10/0.4 um, drawn as two 5 um fingers, in place of one 6/0.4 um finger. Its lower V_GS sets out1 lower, so xm1 keeps 148 mV at cross_sf_hot_low with 0.1 V in, while out1, the V_DS of xm4, keeps 150 mV at fast_hot with 0.43 V in (operating bench, schematic, `signoff sim doc/crossings.toml operating --corner cross_sf_hot_low --schematic` and `signoff sim signoff/lyntap.toml operating --corner fast_hot --schematic`). Drivers of 9/0.4 um in three fingers and 12/0.4 um in four fingers gave 132 and 149 mV at sf, and 12/0.4 um in two fingers left out1 at 137 mV at fast_hot. The phase margin at fast_hot and 50 pF rose from 62.1 to 65.1 deg with the larger g_m6 (stability bench, schematic).
+Fix: the driver xm6 is 10/0.4 um, drawn as two 5 um fingers, in place of one 6/0.4 um finger. Its lower V_GS sets out1 lower, so xm1 keeps 148 mV at cross_sf_hot_low with 0.1 V in, while out1, the V_DS of xm4, keeps 150 mV at fast_hot with 0.43 V in (operating bench, schematic, `signoff sim doc/crossings.toml operating --corner cross_sf_hot_low --schematic` and `signoff sim signoff/lyntap.toml operating --corner fast_hot --schematic`). Drivers of 9/0.4 um in three fingers and 12/0.4 um in four fingers gave 132 and 149 mV at sf, and 12/0.4 um in two fingers left out1 at 137 mV at fast_hot. The phase margin at fast_hot and 50 pF rose from 62.1 to 65.1 deg with the larger g_m6 (stability bench, schematic). The cost is first-stage gain at fast_hot, where xm4 now works with less V_DS: 24.5 dB against 30.3 dB at 0.3 V in, and a loop gain of 47.5 dB against 53.1 dB (stability bench, CI run of `make test`). The DC error stays within 2.9 mV at the DC error row's corner and within 4.3 mV at every crossing.
 
 ## 9. Overshoot of a rising step at 50 pF
 
@@ -67,3 +67,9 @@ Fix: every finger of xmob and xmol is at most 4 um wide (ng = 4 and 16), and the
 The first layout of the input stage drew the load as one row of dummy, xm3, xm4 and dummy, each one 3/12 um finger. That row is symmetric but has no common centroid, which one finger a device cannot have.
 
 Fix: xm3 and xm4 are each two 1.5/12 um fingers, in two rows of dummy, A, B, dummy over dummy, B, A, dummy. The narrower fingers raise V_GS3 by 4 to 10 mV over the corners and leave the first-stage gain and the phase margin unchanged (operating and stability benches, schematic, typical, slow_cold and fast_hot).
+
+## 12. Route bench at fs, 125 C, 1.08 V
+
+With the present driver, the route bench at cross_fs_hot_low (fs, 1.08 V, 125 C, wcs) stopped at 22.1 us, during the clock burst that selects channel 2, with 'timestep too small' on node ibias (schematic, `make crossings CROSSINGS_FLAGS=--schematic`). The same deck run by hand with gmin = 1e-13 stopped there too. The run with the extracted core passed that crossing.
+
+Fix: the whole-circuit transients (route, settle, wakeup and quiescent) set rshunt = 1e12, which puts 1 TOhm from every node to ground and adds about 1 pA a node at the supply. The route bench at cross_fs_hot_low then routes 4 channels with a worst error of 1.22 mV.

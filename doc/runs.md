@@ -1,6 +1,6 @@
-# Run record of the first circuit
+# Run record
 
-Every figure here comes from the schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. No core is drawn and no model exists yet.
+Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 and 7 record the present circuit, whose output stage shares the boost of the rising side and whose core is drawn. Each of their figures names its run and whether it comes from the schematic or the extracted core. No model exists yet.
 
 ## 1. Operating point
 
@@ -59,30 +59,175 @@ The CI run of `make test` on a clean clone took 5 minutes 13 seconds on 8 cores 
 
 The whole-circuit transients take 90 % of the time, because every clock edge of the gate netlist costs many time points.
 
-## 6. Crossings on the schematic
+## 6. Crossings
 
-The crossings pair ends of the process, supply, temperature and passive ranges that the four locked corners keep apart. They run once outside CI, on the circuit whose output stage shares the boost of the rising side and whose estimated wire loads are taken out. The table below gives each crossing against the rows. Runs: `signoff sim doc/crossings.toml route settle stability wakeup boost operating --corner CROSSINGS --schematic` and `signoff sim doc/crossings.toml dc_error --corner CROSSINGS --samples 50 --schematic`, schematic, where CROSSINGS names the six crossings. These are the two parts of `make crossings CROSSINGS_FLAGS=--schematic`. The target itself was stopped after 28 minutes, because its `--samples 50` also draws 50 mismatch samples of every other bench at every crossing, about 27 hours of CPU. The DC error row keeps its own temperatures, so its 50 samples run at -40 and 125 C at each crossing.
+The crossings pair ends of the process, supply, temperature and passive ranges that the four locked corners keep apart. Each adds a corner to the tap's configuration in doc/crossings.toml.
 
-| Row | cross_ss_cold_high | cross_ff_hot_low | cross_ss_bcs_hot_low | cross_ff_wcs_hot_high | cross_sf_hot_low | cross_fs_hot_low |
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| cross_ss_cold_high    | ss | 1.32 V | -40 C | wcs |
+| cross_ff_hot_low      | ff | 1.08 V | 125 C | bcs |
+| cross_ss_bcs_hot_low  | ss | 1.08 V | 125 C | bcs |
+| cross_ff_wcs_hot_high | ff | 1.32 V | 125 C | wcs |
+| cross_sf_hot_low      | sf | 1.08 V | 125 C | wcs |
+| cross_fs_hot_low      | fs | 1.08 V | 125 C | wcs |
+
+They were run once on the schematic and once with the extracted core, with the route, settle, stability, wakeup, boost and operating benches and with 50 mismatch samples of the dc_error bench. The DC error row keeps its own temperatures, so its samples ran at -40 and 125 C at each crossing. The boost bench simulates the input stage's schematic in both runs, and the operating point holds no capacitance, so those rows agree between the two.
+
+A first run on the schematic showed xm1 at 121 mV of V_SD at cross_sf_hot_low with 0.1 V in, under the 4 U_T of 137 mV, and the driver was widened (Design failures, section 8). On the present driver a second run stopped with 'timestep too small' on ibias in the route bench at cross_fs_hot_low, which rshunt in the whole-circuit transients mends (Design failures, section 12). The tables below are the runs after both changes.
+
+The table below gives the crossings on the schematic. Run: `make crossings CROSSINGS_FLAGS=--schematic JOBS=4 CROSSINGS_OUT=build/crossings_schematic` (68 minutes of CPU, 17.7 minutes on 4 cores).
+
+| Figure | cross_ss_cold_high | cross_ff_hot_low | cross_ss_bcs_hot_low | cross_ff_wcs_hot_high | cross_sf_hot_low | cross_fs_hot_low |
 |---|---|---|---|---|---|---|
-| Process, supply, temperature | ss, 1.32 V, -40 C | ff, 1.08 V, 125 C | ss, 1.08 V, 125 C | ff, 1.32 V, 125 C | sf, 1.08 V, 125 C | fs, 1.08 V, 125 C |
-| Passives (res, cap, hbt) | wcs | bcs | bcs | wcs | wcs | wcs |
 | Channels routed within 8 mV | 4 | 4 | 4 | 4 | 4 | 4 |
-| settle_us, 5 pF | 3.59 | 4.32 | 4.60 | 5.14 | 5.26 | 5.50 |
-| settle_us, 20 pF | 3.40 | 4.03 | 4.23 | 4.79 | 4.87 | 5.12 |
-| settle_us, 50 pF | 3.37 | 3.04 | 4.65 | 4.58 | 4.69 | 4.96 |
+| settle_us, 5 pF | 3.55 | 4.41 | 4.57 | 5.25 | 5.23 | 5.52 |
+| settle_us, 20 pF | 3.40 | 4.18 | 4.25 | 4.99 | 4.91 | 5.22 |
+| settle_us, 50 pF | 3.31 | 4.20 | 4.48 | 4.74 | 4.65 | 4.98 |
 | overshoot_mv, 5 pF | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | overshoot_mv, 20 pF | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| overshoot_mv, 50 pF | 1.0 | 5.0 | 12.4 | 0.3 | 0.8 | 0.5 |
-| Worst phase margin | 66.5 deg (50 pF) | 62.2 deg (50 pF) | 61.6 deg (50 pF) | 66.3 deg (50 pF) | 65.9 deg (50 pF) | 66.1 deg (50 pF) |
-| wake_us | 3.90 | 4.12 | 4.17 | 5.72 | 4.65 | 5.08 |
+| overshoot_mv, 50 pF | 0.2 | 0.2 | 9.0 | 0.3 | 0.2 | 0.4 |
+| Worst phase margin over the range | 69.0 deg (50 pF) | 65.3 deg (50 pF) | 63.8 deg (50 pF) | 69.2 deg (50 pF) | 68.0 deg (50 pF) | 68.6 deg (50 pF) |
+| Margin, tail held at 4 I_B, 50 pF | 59.1 deg | 57.9 deg | 47.5 deg | 61.9 deg | 54.1 deg | 58.1 deg |
+| Margin, rise line held at its limit, 50 pF | 76.7 deg | 65.3 deg | 64.2 deg | 70.7 deg | 69.9 deg | 70.2 deg |
+| wake_us | 3.93 | 4.34 | 4.27 | 6.09 | 4.79 | 5.27 |
+| glitch_mv | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | k | 0.789 | 0.766 | 0.768 | 0.777 | 0.769 | 0.770 |
 | tail_ratio | 3.56 | 3.11 | 3.13 | 3.27 | 2.99 | 3.29 |
 | doubling_mv | 54.8 | 90.1 | 90.6 | 87.4 | 90.5 | 87.4 |
-| DC error yield within 8 mV | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
-| Worst DC error | 2.53 mV | 3.00 mV | 2.41 mV | 3.07 mV | 2.63 mV | 2.67 mV |
-| V_SD xm1 and xm2, 0.1 V in | 194 and 263 mV | 175 and 184 mV | 158 and 203 mV | 205 and 214 mV | 121 and 156 mV | 214 and 232 mV |
+| V_SD xm1 and xm2, 0.1 V in | 209 and 263 mV | 202 and 183 mV | 185 and 202 mV | 233 and 213 mV | 148 and 155 mV | 242 and 231 mV |
+| out1 and V_GS3, 0.43 V in | 378 and 340 mV | 150 and 194 mV | 251 and 259 mV | 150 and 195 mV | 225 and 243 mV | 174 and 209 mV |
+| DC error yield within 8 mV, -40 and 125 C | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) |
+| Worst DC error | 2.98 mV | 4.17 mV | 2.86 mV | 4.26 mV | 3.12 mV | 3.63 mV |
 
-Every row of the specification and every own row that these benches judge is met at the six crossings. The stretch row of 5 us is set at typical alone, so the 5.50 us of cross_fs_hot_low at 5 pF misses no limit. One design condition is missed: at cross_sf_hot_low with 0.1 V in, xm1 keeps 121 mV of V_SD, under the 4 U_T (137 mV at 125 C) that the pair drains must keep (Departures from the published micropower op-amp, section 2). There the first-stage gain falls to 26.2 dB and the loop gain to 38.6 dB, against 36.3 and 58.7 dB at 0.3 V in (stability bench), while the DC error stays within 2.63 mV. No row covers the held boost, and with the tail held at 4 I_B the margin at 50 pF is 44.2 deg at cross_ss_bcs_hot_low and 50.2 to 56.3 deg at the other crossings.
+The table below gives the crossings with the extracted core. Run: `make crossings JOBS=4 CROSSINGS_OUT=build/crossings_extracted` (76 minutes of CPU, 19.8 minutes on 4 cores), with the mux, bias and isolation resistor on their schematics.
 
-The plain runs took 3,450 s of CPU and 14.7 minutes on 4 cores, and the DC error samples 580 s and 2.6 minutes. Route, settle and wakeup took 3,370 s of that, with the longest run 128 s (route).
+| Figure | cross_ss_cold_high | cross_ff_hot_low | cross_ss_bcs_hot_low | cross_ff_wcs_hot_high | cross_sf_hot_low | cross_fs_hot_low |
+|---|---|---|---|---|---|---|
+| Channels routed within 8 mV | 4 | 4 | 4 | 4 | 4 | 4 |
+| settle_us, 5 pF | 3.75 | 4.56 | 4.79 | 5.39 | 5.39 | 5.72 |
+| settle_us, 20 pF | 3.61 | 4.36 | 4.51 | 5.15 | 5.09 | 5.45 |
+| settle_us, 50 pF | 3.62 | 4.60 | 4.79 | 5.04 | 5.00 | 5.29 |
+| overshoot_mv, 5 pF | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| overshoot_mv, 20 pF | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| overshoot_mv, 50 pF | 1.0 | 1.5 | 11.7 | 0.3 | 0.5 | 0.4 |
+| Worst phase margin over the range | 68.6 deg (50 pF) | 65.0 deg (50 pF) | 63.5 deg (50 pF) | 68.9 deg (50 pF) | 67.7 deg (50 pF) | 68.3 deg (50 pF) |
+| Margin, tail held at 4 I_B, 50 pF | 58.7 deg | 57.4 deg | 47.1 deg | 61.4 deg | 53.8 deg | 57.8 deg |
+| Margin, rise line held at its limit, 50 pF | 76.2 deg | 64.9 deg | 63.7 deg | 70.3 deg | 69.4 deg | 69.8 deg |
+| wake_us | 4.15 | 4.54 | 4.50 | 6.29 | 4.96 | 5.50 |
+| glitch_mv | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| k | 0.789 | 0.766 | 0.768 | 0.777 | 0.769 | 0.770 |
+| tail_ratio | 3.56 | 3.11 | 3.13 | 3.27 | 2.99 | 3.29 |
+| doubling_mv | 54.8 | 90.1 | 90.6 | 87.4 | 90.5 | 87.4 |
+| V_SD xm1 and xm2, 0.1 V in | 209 and 263 mV | 202 and 183 mV | 185 and 202 mV | 233 and 213 mV | 148 and 155 mV | 242 and 231 mV |
+| out1 and V_GS3, 0.43 V in | 378 and 340 mV | 150 and 194 mV | 251 and 259 mV | 150 and 195 mV | 225 and 243 mV | 174 and 209 mV |
+| DC error yield within 8 mV, -40 and 125 C | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) | 1.00 (100 runs) |
+| Worst DC error | 2.77 mV | 3.84 mV | 2.65 mV | 3.94 mV | 2.91 mV | 3.37 mV |
+
+Every row of the specification and every own row is met at the six crossings in both runs. The stretch row of 5 us is set at typical alone, so the settling above 5 us at cross_ff_wcs_hot_high, cross_sf_hot_low and cross_fs_hot_low misses no limit. Both pair drains keep at least 148 mV at 0.1 V in, and out1 keeps at least 150 mV at 0.43 V in, both above 4 U_T. No row covers the held boost: with the tail held at 4 I_B by a current into the tail node, the margin at 50 pF falls to 47.1 deg at cross_ss_bcs_hot_low (extracted core), while with the rise line held, which raises the output stage's share with the tail as a rising step does, it stays at 63.7 deg or more.
+
+## 7. Drawn core
+
+Every figure in this section comes from the CI run of `.ci/run` on a clean clone of commit 54e5fbd (8 cores, 7 minutes 2 seconds, 44 minutes of CPU), which builds the core's GDS with `make layout` and runs `signoff run` on signoff/lyntap_core.toml and then on signoff/lyntap.toml. Every bench that instantiates lyntap_core simulated the core as extracted (wiring capacitance only), with the control, mux, bias and isolation resistor on their schematics. The boost and bad_input benches instantiate the two stages on their own and simulate their schematics.
+
+### 7.1 Layout
+
+The core is 173.10 by 47.70 um, 8257 um2 against the plan's 9000 um2, and carries 371 fF of extracted wiring capacitance (signoff's pex). The input stage takes 64.5 by 32.2 um and the output stage, with its devices under the two C_c units, 96.6 by 47.7 um. The kit's main and extra DRC decks find nothing, and LVS matches. The planted fault that drops every substrate tie fails drc through LU.b (8 markers), and the fault that leaves one C_c unit out of the layout and the schematic leaves 52.8 deg at fast_hot and 50 pF.
+
+![Layout of lyntap_core](lyntap_core.png)
+
+The picture is made by `make layout-png` from the GDS that `make layout` writes.
+
+### 7.2 Rising step at each load
+
+The settle bench steps the node from 0.1 to 0.4 V at 5, 20 and 50 pF. The table below gives the settling time, the overshoot past the final value and the 20 to 80 % slew rate at the pad, extracted core.
+
+| Corner | Load | settle_us | overshoot_mv | slew_v_per_us |
+|---|---|---|---|---|
+| typical | 5 pF | 4.01 | 0.0 | 0.212 |
+| typical | 20 pF | 3.83 | 0.0 | 0.222 |
+| typical | 50 pF | 3.97 | 8.5 | 0.215 |
+| slow_cold | 5 pF | 3.78 | 0.0 | 0.206 |
+| slow_cold | 20 pF | 3.64 | 0.0 | 0.216 |
+| slow_cold | 50 pF | 3.62 | 0.5 | 0.216 |
+| slow_hot | 5 pF | 5.69 | 0.0 | 0.175 |
+| slow_hot | 20 pF | 5.38 | 0.0 | 0.185 |
+| slow_hot | 50 pF | 5.22 | 0.4 | 0.183 |
+| fast_hot | 5 pF | 4.49 | 0.0 | 0.193 |
+| fast_hot | 20 pF | 4.29 | 0.0 | 0.197 |
+| fast_hot | 50 pF | 4.55 | 1.6 | 0.179 |
+
+The overshoot is 8.5 mV at most (typical, 50 pF), against the own row's 30 mV. The first circuit overshot by 103 mV there.
+
+### 7.3 Ends of the input range
+
+The stability bench measures the loop at 0.1 V, 0.3 V and VDD - 0.65 V in. The table below gives the loop gain (a0), the first-stage gain (a1) and the phase margin at 50 pF at each level, extracted core. The phase-margin row takes the worst of the three levels and the three loads.
+
+| Corner | a0 at 0.1 V | a0 at 0.3 V | a0 at top | a1 at 0.1 V | a1 at 0.3 V | a1 at top | margin at 0.1 V | margin at 0.3 V | margin at top |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 55.8 dB | 62.3 dB | 65.0 dB | 37.0 dB | 38.1 dB | 38.3 dB | 68.0 deg | 66.4 deg | 65.9 deg |
+| slow_cold | 60.4 dB | 65.0 dB | 66.6 dB | 37.9 dB | 39.6 dB | 39.9 dB | 69.8 deg | 69.2 deg | 69.0 deg |
+| slow_hot | 48.1 dB | 58.9 dB | 60.2 dB | 34.1 dB | 36.5 dB | 36.5 dB | 71.2 deg | 68.1 deg | 67.8 deg |
+| fast_hot | 42.3 dB | 47.5 dB | 46.4 dB | 28.2 dB | 24.5 dB | 20.0 dB | 67.8 deg | 64.8 deg | 65.2 deg |
+
+The first stage gives least at fast_hot, where xm4 works with the least V_DS, so the loop gain there is 42 to 47 dB. The DC error row is met with all 50 samples at 1.08 V, slow, -40 and 125 C (CI run).
+
+### 7.4 Boosted loop
+
+The stability bench also holds the boost at 0.3 V in: a current into the tail node holds the tail at 2 I_B or at its limit of 4 I_B, and a sink of 0.16 uA or 1 uA on the rise line raises the tail and the output stage's share together, as a rising step does. The table below gives the phase margin in degrees in each state, extracted core. No row judges these figures.
+
+| Corner | Load | At rest | Tail at 2 I_B | Tail at 4 I_B | Rise line, 0.16 uA | Rise line, 1 uA |
+|---|---|---|---|---|---|---|
+| typical | 5 pF | 84.1 | 81.3 | 77.5 | 83.7 | 88.2 |
+| typical | 20 pF | 76.9 | 69.7 | 62.0 | 75.9 | 79.1 |
+| typical | 50 pF | 66.4 | 58.0 | 52.2 | 73.4 | 70.1 |
+| slow_cold | 5 pF | 85.8 | 84.4 | 83.0 | 85.7 | 93.1 |
+| slow_cold | 20 pF | 79.0 | 73.5 | 68.1 | 79.3 | 84.3 |
+| slow_cold | 50 pF | 69.2 | 62.4 | 58.6 | 79.6 | 76.1 |
+| slow_hot | 5 pF | 84.4 | 81.4 | 77.3 | 89.0 | 87.4 |
+| slow_hot | 20 pF | 78.0 | 70.8 | 62.9 | 82.3 | 78.9 |
+| slow_hot | 50 pF | 68.1 | 58.8 | 52.3 | 77.9 | 69.4 |
+| fast_hot | 5 pF | 82.7 | 79.4 | 76.1 | 80.0 | 83.4 |
+| fast_hot | 20 pF | 75.3 | 68.5 | 63.9 | 71.6 | 74.1 |
+| fast_hot | 50 pF | 64.8 | 57.9 | 57.3 | 68.7 | 64.8 |
+
+The table below gives the supply current of the bias and core in each held state at 50 pF, which shows how far each state raises the currents.
+
+| Corner | Supply current at rest | Tail at 2 I_B | Tail at 4 I_B | Rise line, 0.16 uA | Rise line, 1 uA |
+|---|---|---|---|---|---|
+| typical | 10.35 uA | 11.50 uA | 13.81 uA | 16.67 uA | 30.47 uA |
+| slow_cold | 10.28 uA | 11.44 uA | 13.75 uA | 16.83 uA | 30.10 uA |
+| slow_hot | 10.29 uA | 11.45 uA | 13.75 uA | 17.84 uA | 30.27 uA |
+| fast_hot | 10.41 uA | 11.59 uA | 13.98 uA | 16.17 uA | 30.65 uA |
+
+With the tail alone raised, as at the end of a falling step, the margin at 50 pF falls to 52.2 deg at typical and 52.3 deg at slow_hot. With the rise line held, the output stage's share raises g_m6 with the tail and the margin stays at 64.8 deg or more.
+
+### 7.5 Wake-up
+
+The table below gives the wake-up time to 1 mV at the pad, the pad's overshoot past its final value after power-down is left (glitch_mv), and the time for vbp to come within 1 % of its final value, extracted core.
+
+| Corner | wake_us | glitch_mv | bias_start_us |
+|---|---|---|---|
+| typical | 4.19 | 0.0 | 0.69 |
+| slow_cold | 3.22 | 41.3 | 0.91 |
+| slow_hot | 5.20 | 0.0 | 0.82 |
+| fast_hot | 5.30 | 0.0 | 0.66 |
+
+### 7.6 Run times
+
+The table below gives each bench's CPU time in the CI run of signoff/lyntap.toml, from the times of the files in its run folders (every run uses one thread). The core's own configuration took 7 seconds of spec runs, 7 seconds of DRC and 7 seconds for its fault.
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| settle | 16 | 1355 s | 94.7 s |
+| route | 4 | 445 s | 114.3 s |
+| wakeup | 4 | 397 s | 103.1 s |
+| quiescent | 1 | 151 s | 151.3 s |
+| dc_error | 100 | 83 s | 1.5 s |
+| stability | 12 | 47 s | 4.2 s |
+| offset | 50 | 27 s | 0.6 s |
+| bad_input | 4 | 3 s | 0.8 s |
+| boost | 4 | 3 s | 0.7 s |
+| leakage | 1 | 1 s | 0.8 s |
+
+The whole-circuit transients take 90 % of the time. The extracted core does not slow them measurably against the first circuit's schematic (Run times, section 5).
