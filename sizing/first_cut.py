@@ -30,6 +30,9 @@ DRIVER_UP  = 0.03      # V_GS6 above V_GS3 at typical
 FINGER     = 1 / 8     # sense finger share of the main width
 BOOST_GAIN = 7.5       # mirror gain m of the generator
 R_ISO      = 1.5e3
+C_LOAD_MAX = 50e-12    # largest pad load
+BOOST_UNIT = 0.15 / 3  # W/L of one boost unit
+BOOST_UNITS = 15       # boost units of one gate line
 CMIM       = 1.5e-15   # F per um2, typical
 RPPD_SHEET = 260.0     # ohm per square, typical
 RPPD_HEAD  = 35e-6     # ohm m, contact resistance times width, each end
@@ -102,7 +105,9 @@ def derive(folder):
     width = max(I_SIDE / density, LOAD_AREA / length)
     sizes["xm3"] = (width, length, f"V_GS3 {VGS3_HOT:g} V at fast_hot, {LOAD_AREA:g} um2")
 
-    # driver: V_GS6 a little above V_GS3 at typical
+    # driver: V_GS6 a little above V_GS3 at typical. The cell's driver is
+    # wider, because the crossings at sf, 125 C, 1.08 V left the pair too
+    # little V_SD with this first cut.
     nmos = load(folder, "nmos", "typical")
     vgs3 = vgs_at_density(nmos, 12.0, I_SIDE / sizes["xm3"][0])
     length = 0.4
@@ -116,6 +121,17 @@ def derive(folder):
     sizes["xcc1"] = (side, side, f"C_c {compensation * 1e12:.2f} pF as two units")
     sizes["xrz"] = (0.5, rppd_length(1 / gm6, 0.5), f"R_z = 1/g_m6 = {1e-3 / gm6:.2f} kOhm")
     sizes["xriso"] = (2.0, rppd_length(R_ISO, 2.0), f"R_iso {R_ISO / 1e3:g} kOhm")
+
+    # Boost share of the pull-up. Keeping the driver on while the first
+    # stage slews at 4 I_B into 50 pF takes (C_L + C_c)/C_c times 4 I_B less
+    # I_7. Half of that was enough in transient runs, because the boost falls
+    # before the slew ends. W/L ignores the narrow-width gain of the 0.15 um
+    # boost units, so the cell's xmob is wider than this first cut.
+    share = 0.5 * ((C_LOAD_MAX + compensation) / compensation * 4 * I_B - I_DRIVER)
+    units = math.ceil(share / I_B)
+    sizes["xmol"] = (4.0 * units, 2.0, f"{units} vbp units cap the share at {units} uA")
+    unit_current = 3 * I_B / BOOST_UNITS
+    sizes["xmob"] = (share / unit_current * BOOST_UNIT, 1.0, f"{share * 1e6:.1f} uA at full boost, W/L against the boost units")
 
     # boost
     k = BOOST_GAIN * FINGER / (1 + 2 * FINGER)

@@ -213,6 +213,8 @@ The table below gives the wake-up time to 1 mV at the pad, the pad's overshoot p
 | slow_hot | 5.20 | 0.0 | 0.82 |
 | fast_hot | 5.30 | 0.0 | 0.66 |
 
+On leaving power-down the pad passes its final value by 41 mV at slow_cold and by less than 0.1 mV elsewhere, against 0.17 to 0.31 V for the first circuit. No row judges the glitch.
+
 ### 7.6 Run times
 
 The table below gives each bench's CPU time in the CI run of signoff/lyntap.toml, from the times of the files in its run folders (every run uses one thread). The core's own configuration took 7 seconds of spec runs, 7 seconds of DRC and 7 seconds for its fault.
