@@ -23,7 +23,7 @@ xm2a    sense2a inn     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ matches xm
 xm2b    sense2b inn     tail  vdd sg13_lv_pmos w=2.5u  l=1u         $ matches xm1b
 
 * mirror load
-xm3     diode   diode   vss   vss sg13_lv_nmos w=3u    l=12u ng=2   $ 36 um2 for offset, V_GS mid-window: 0.19 V at fast_hot, 0.33 V at slow_cold, two 1.5 um fingers for the common centroid
+xm3     diode   diode   vss   vss sg13_lv_nmos w=3u    l=12u ng=2   $ 36 um2 for offset, V_GS mid-window: 0.19 V at fast_hot, 0.34 V at slow_cold, two 1.5 um fingers for the common centroid
 xm4     out1    diode   vss   vss sg13_lv_nmos w=3u    l=12u ng=2   $ matches xm3, two 1.5 um fingers for the common centroid
 
 * copies of the sense currents
