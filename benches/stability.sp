@@ -43,12 +43,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* input range
-set names = ( low mid high )
-foreach level 1 2 3
-  set name = $names[$level]
-  alterparam level = $level
-  alterparam held = 0
+* Three input levels at rest, then the boost held at 0.3 V in. Each state
+* is a (name, level, held) triple from the lists below.
+set names  = ( low mid high tail2 tail4 rise2 riselim )
+set levels = ( 1   2   3    2     2     2     2 )
+set helds  = ( 0   0   0    1     2     3     4 )
+foreach state 1 2 3 4 5 6 7
+  set name = $names[$state]
+  alterparam level = $levels[$state]
+  alterparam held = $helds[$state]
   reset
   op
   let idd_{$name}_ua = -1e6 * i(vdd)
@@ -59,23 +62,6 @@ foreach level 1 2 3
   let a0_{$name}_db = db(loop[0])
   let a1_{$name}_db = db(first[0])
   print a0_{$name}_db a1_{$name}_db
-  let t_re = real(loop)
-  let t_im = imag(loop)
-  wrdata loop_{$name}.txt t_re t_im
-end
-
-* boost held at 0.3 V in
-set names = ( tail2 tail4 rise2 riselim )
-foreach held 1 2 3 4
-  set name = $names[$held]
-  alterparam level = 2
-  alterparam held = $held
-  reset
-  op
-  let idd_{$name}_ua = -1e6 * i(vdd)
-  print idd_{$name}_ua
-  ac dec 40 1 1g
-  let loop = -v(out) / v(inn)
   let t_re = real(loop)
   let t_im = imag(loop)
   wrdata loop_{$name}.txt t_re t_im
