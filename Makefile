@@ -9,7 +9,7 @@ CONFIG  := signoff/lyntap.toml
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all ctrl layout layout-png gmid sizing sim optable crossings pytest signoff test pending clean
+.PHONY: all ctrl model model-bench ctrl-bench ctrl-flow datasheet layout layout-png gmid sizing sim optable crossings pytest signoff test pending clean
 
 all: ctrl
 
@@ -24,6 +24,17 @@ build/ctrl/lyntap_ctrl.json: rtl/lyntap_ctrl.sv scripts/ctrl_synth.ys
 
 ctrl: build/ctrl/lyntap_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/lyntap_ctrl.json cells/lyntap_ctrl.spice
+
+# ============================================================================
+# Model
+# ============================================================================
+# The behavioural model is compiled, never committed; signoff loads the .osdi.
+
+build/model/lyntap.osdi: model/lyntap.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/lyntap.osdi
 
 # ============================================================================
 # Layout
@@ -72,10 +83,26 @@ crossings: layout
 	$(SIGNOFF) sim doc/crossings.toml dc_error \
 		--corner $(CROSSING_CORNERS) --samples 50 -j $(JOBS) --out $(CROSSINGS_OUT)/dc_error $(CROSSINGS_FLAGS)
 
+# The control's Icarus bench and its OpenROAD flow on their own.
+ctrl-bench:
+	$(SIGNOFF) sim $(CONFIG) ctrl_bench --out build/ctrl_bench
+
+ctrl-flow:
+	$(SIGNOFF) sim $(CONFIG) ctrl_flow --out build/ctrl_flow
+
+# Model fit and settling comparison at one corner (MODEL_CORNER).
+MODEL_CORNER ?= typical
+model-bench: model layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/model_bench/$(MODEL_CORNER)
+
+# The datasheet and its plots from fresh runs at every corner, outside CI.
+datasheet: layout model
+	$(PYTHON) scripts/datasheet.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run signoff/lyntap_core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 

@@ -53,8 +53,8 @@ The plan of the tap was reviewed before design work by working concrete cases th
    * - Rising step is not set by the boost alone
      - Both slew limits and the onset of the boost set the step, so a model with the boosted slew alone settles 12 to 25 % early
      - Medium
-     - The model will carry both slew limits and the boost onset delay from a transient block run
-     - model bench (not built yet, listed in signoff/pending)
+     - The model carries both slew limits, the boost's onset and release as lags of its gate lines, and the output stage's share, fitted to a transient block run
+     - model bench (model_agreement at typical; settling at 5, 20 and 50 pF compared at every corner in the datasheet)
    * - k depends on which currents are read
      - Reading the main devices alone prints 0.94 where the sides give 0.75
      - Low
@@ -83,7 +83,7 @@ The following faults of the plan were found while the first circuit was built. T
      - Side currents compared in the PMOS domain with a dead zone of about 1.4 times
    * - Break of a channel change
      - With edge-triggered registers and the code loading only while the enable is low, every channel is open for two clock cycles, not one
-     - Accepted: break-before-make holds and the route bench's bursts cover it
+     - Accepted: break-before-make holds. The control bench's reference model expects the two open cycles, and the route bench's bursts cover the analog side
    * - Closed mux switch at fast_hot
      - Gate tunnelling of the closed 0.15/4 um NMOS puts about 4 nA into the selected node, which the plan's leakage budget does not count
      - None needed for the locked rows: the leakage row counts deselected nodes, and the DC error row runs at the slow corner
@@ -127,3 +127,28 @@ The first circuit, with every locked row met on the schematic at the four corner
      - Low
      - The crossings include sf and fs at 125 C and 1.08 V for the operating and dc_error benches. They showed xm1 at 121 mV there, and the driver became 10/0.4 um in two fingers, which keeps 148 mV
      - make crossings, on the schematic and on the extracted core, recorded in the run record
+
+4. Checks of the model and the control
+--------------------------------------
+
+The model, the control's testbench and its flow were added with the last parts of the tap. The table below gives each new check, what it guards and the planted case that exercises it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Check
+     - What it guards
+     - Planted case
+   * - model bench, model_agreement
+     - The model's settling time against the extracted core's for the same step at typical and 20 pF, with every parameter fitted from block runs at the same corner; 5 and 50 pF are compared too
+     - fault model_without_boost, which drops the boost from the model. It moves the 20 pF figure by only 7.2 % and is a listed miss (design failures note, section 13)
+   * - ctrl_bench (ctrl_bench row)
+     - The control against a reference model on every cycle of 20000-cycle random runs at two seeds, on the RTL and on the gate netlist with the kit's cell models: at most one channel closed, break-before-make, power-down and wake-up order, the reset state
+     - fault no_break_cycle, which closes the new channel on the edge that opens the old one
+   * - ctrl_bench (ctrl_reset row)
+     - No X or Z on any output after reset, on the RTL and on the gate netlist
+     - none of its own; an X would also fail the reference model's comparison
+   * - ctrl_flow (ctrl_derate, ctrl_setup_*, ctrl_hold_*, ctrl_routed)
+     - Setup and hold slack of the placed and routed control at the kit's slow and fast Liberty with a 5 % derate, and a route without violations
+     - none

@@ -73,3 +73,20 @@ Fix: xm3 and xm4 are each two 1.5/12 um fingers, in two rows of dummy, A, B, dum
 With the present driver, the route bench at cross_fs_hot_low (fs, 1.08 V, 125 C, wcs) stopped at 22.1 us, during the clock burst that selects channel 2, with 'timestep too small' on node ibias (schematic, `make crossings CROSSINGS_FLAGS=--schematic`). The same deck run by hand with gmin = 1e-13 stopped there too. The run with the extracted core passed that crossing.
 
 Fix: the whole-circuit transients (route, settle, wakeup and quiescent) set rshunt = 1e12, which puts 1 TOhm from every node to ground and adds about 1 pA a node at the supply. The route bench at cross_fs_hot_low then routes 4 channels with a worst error of 1.22 mV.
+
+## 13. Model settling against the transistors
+
+The model's settling time must lie within 15 % of the extracted core's at typical with 20 pF (model_agreement), with 5 % as the aim at every corner and load. Each attempt below was fitted by the model bench and compared on the same 0.1 to 0.4 V step from 10 kOhm. Figures of attempts 1 to 4 come from block runs of the model bench while the model was written, which are not kept.
+
+1. Boost lines as single exponential lags with no dead zone gave 38 % at 20 pF. The model boosted from the first millivolt of difference, where the PMOS rectifier of the difference generator does nothing until the side currents part by about a fifth.
+2. A dead zone xdz on each line brought it to 10 %.
+3. The rest current from the slew before the boost builds, with the lags fitted jointly as two cascaded stages, gave 26 %, because the joint fit pinned k at 0.95.
+4. A gate line's lag that shortens as its current grows (C n U_T / I, with a standing current of 2 % of I_B) gave the late, steep onset of the transistors. With the out1 capacitance fitted to the loop's phase margin it gave 8.0 % at 20 pF, 9.6 % at 5 pF and 29.8 % at 50 pF (model bench, typical, first run on the extracted core). The fit set the out1 capacitance at 2.4 pF against 0.097 pF measured, and that slow node delayed the end of every slew.
+
+Fix: out1 keeps its measured capacitance, and the load mirror's pole becomes a lag tm on the first stage's current, fitted with gm1 to the unity-gain frequency and phase margin of the transistors (44 ns at typical, a pole at 3.6 MHz). The model bench then gives 0.1 % at 20 pF, 0.8 % at 5 pF and 16.9 % at 50 pF at typical. A faster release of the lines than their onset was tried as a fifth attempt: the lag fit put the release ratio at its bound of 1, so it was left out. At 50 pF and typical the model still ends the slew about 0.3 us late and overshoots by 11 mV against 8.5 mV, so the 50 pF agreement stays above the aim (13.6 to 20.4 % over the corners, Run record, section 9).
+
+## 14. First-stage fit at slow_cold
+
+The model bench stopped at slow_cold with 'first-stage fit failed: the maximum number of function evaluations is exceeded'. The fit of k, the dead zone and the limiters has corners where the limiters start, and at slow_cold it needed more than the 500 evaluations that scipy allows five parameters by default.
+
+Fix: the fit may take 5000 evaluations and still fails if it does not converge. It converges at every locked corner.

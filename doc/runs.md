@@ -1,6 +1,6 @@
 # Run record
 
-Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 and 7 record the present circuit, whose output stage shares the boost of the rising side and whose core is drawn. Each of their figures names its run and whether it comes from the schematic or the extracted core. No model exists yet.
+Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the present circuit, whose output stage shares the boost of the rising side and whose core is drawn. Each of their figures names its run and whether it comes from the schematic, the extracted core or the model.
 
 ## 1. Operating point
 
@@ -233,3 +233,38 @@ The table below gives each bench's CPU time in the CI run of signoff/lyntap.toml
 | leakage | 1 | 1 s | 0.8 s |
 
 The whole-circuit transients take 90 % of the time. The extracted core does not slow them measurably against the first circuit's schematic (Run times, section 5).
+
+## 8. Control
+
+The control's testbench runs 20000 random cycles at each of the seeds 1 and 2 on the RTL and on the Yosys gate netlist with the kit's cell models, and compares every cycle with a reference model of the control. The table below gives its counts. Run: `make ctrl-bench` (`signoff sim signoff/lyntap.toml ctrl_bench`).
+
+| Netlist | Cycles | Failures | Unknown outputs | Mismatches with the model | One-hot | Break-before-make | Power-down order | Wake-up order | Reset state |
+|---|---|---|---|---|---|---|---|---|---|
+| RTL   | 40000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| gates | 40000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The planted fault no_break_cycle gave 18394 failures on the same runs.
+
+The kit's stock OpenROAD flow places and routes the control at 50 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit and a 5 % derate, and times the routed block at each corner on its own. The table below gives its figures. Run: `make ctrl-flow` (`signoff sim signoff/lyntap.toml ctrl_flow`), 71 s on two threads.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | 8.26 ns | 9.15 ns |
+| Hold slack  | 0.547 ns | 0.198 ns |
+
+The route leaves no violation. The control takes 707.6 um2 in 48 cells, fill and tap cells not counted, among them the clock gate, the clock tree buffers, 12 hold buffers, port buffers and tie cells. A first run with a hold margin of 0.1 ns left 0.088 ns at the fast corner, and the margin of 0.2 ns gives the 0.198 ns above. The flow times the block with one nominal RC extraction. rst_n, like the other inputs, is taken as launched by a register of the chip's digital core on the same clock, so its recovery and removal are timed against clk, and an asynchronous release of rst_n is left to the host's reset synchroniser.
+
+## 9. Model
+
+The model bench fits every parameter of the Verilog-A model to block runs of the extracted core at one corner, then steps the model and the whole circuit from 0.1 to 0.4 V through 10 kOhm into 5, 20 and 50 pF parallel with 1 MOhm. The table below gives the settling times to 1 mV and the model's error against the transistors. Run: `signoff sim signoff/lyntap.toml model --corner typical,slow_cold,slow_hot,fast_hot`, made by `make datasheet` (model against extracted core, with the mux, bias, isolation resistor and control as schematics).
+
+| Corner | 5 pF model | 5 pF transistors | Error | 20 pF model | 20 pF transistors | Error | 50 pF model | 50 pF transistors | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| typical   | 4.04 us | 4.01 us | 0.8 % | 3.84 us | 3.83 us | 0.1 % | 4.64 us | 3.97 us | 16.9 % |
+| slow_cold | 3.81 us | 3.78 us | 0.7 % | 3.67 us | 3.64 us | 0.8 % | 3.13 us | 3.62 us | 13.6 % |
+| slow_hot  | 5.92 us | 5.69 us | 4.1 % | 5.66 us | 5.38 us | 5.2 % | 5.68 us | 5.22 us | 8.7 % |
+| fast_hot  | 4.60 us | 4.49 us | 2.5 % | 4.35 us | 4.29 us | 1.5 % | 5.48 us | 4.55 us | 20.4 % |
+
+The row holds at typical with 20 pF. The 5 % aim is met at 5 and 20 pF at every corner but slow_hot, where 20 pF gives 5.2 %, and missed at 50 pF, where the end of the slew and the ring after it differ from the transistors' (design failures note, section 13). The model settles late there at three corners and early at slow_cold. The fit matches the transistors' unity-gain frequency and phase margin at 20 pF exactly through gm1 and the mirror's delay tm (35.7 to 57.4 ns over the corners). The first-stage fit leaves 0.9 % (typical) to 5.8 % (fast_hot) of the largest current as rms residue, and the lag fit 2.2 to 3.4 %. Each corner takes 6 to 8 minutes on one thread, of which the three transistor steps take about 85 %.
+
+The planted fault model_without_boost gives 7.2 % at typical and 20 pF (4.11 against 3.83 us), 13.0 % at 5 pF and 32.6 % at 50 pF (the patched model against the transistor steps of the typical run, outside signoff, not kept). It is a listed miss.
