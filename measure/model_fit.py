@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.linalg import eig
+from scipy.optimize import least_squares
 
 from measure.table import MeasureError
 
@@ -181,7 +182,7 @@ def driver(v1, stage2):
     isink = float(sink[-1])
     if gm6 <= 0 or isink <= i7:
         raise MeasureError("the driver does not sink more as out1 rises")
-    # gm6 of the model's saturating exponential is (i7 / vt6) (isink / (i7 + isink))^2
+    # inverse of driver_gm: gm6 = (i7 / vt6) (isink / (i7 + isink))^2
     vt6 = float(i7 / gm6 * (isink / (i7 + isink)) ** 2)
     return i7, v1q, vt6, isink
 
@@ -226,14 +227,25 @@ def passives(frequency, y1_re, y1_im, yo_re, yo_im, low=1e4, high=1e6):
 # Small-signal loop of the model
 # ============================================================================
 
+def driver_gm(p):
+    """gm6 of the model's saturating driver at its rest point v1q."""
+    return p["i7"] / p["vt6"] * (p["isink"] / (p["i7"] + p["isink"])) ** 2
+
+
+def zero_conductance(p):
+    """Conductance of the zero resistor in series with C_c; 1 kS (1 mOhm)
+    stands in for a resistor fitted at zero, a plain wire."""
+    return 1 / p["rz"] if p["rz"] > 0 else 1e3
+
+
 def loop_gain(p, cload, frequency):
     """Complex loop gain of the model's small-signal circuit, broken at inn."""
     gm1 = p["i1b"] / p["vlin"]
-    gm6 = p["i7"] / p["vt6"] * (p["isink"] / (p["i7"] + p["isink"])) ** 2
+    gm6 = driver_gm(p)
+    zero = zero_conductance(p)
     gains = []
     for f in np.asarray(frequency, float):
         s = 2j * np.pi * f
-        zero = 1 / p["rz"] if p["rz"] > 0 else 1e3
         ycc = s * p["cc"]
         # nodes: out1, comp, out, pad
         y = np.array([
@@ -251,8 +263,8 @@ def loop_gain(p, cload, frequency):
 
 def second_pole(p, cload):
     """Frequency of the model's non-dominant pole, in Hz."""
-    gm6 = p["i7"] / p["vt6"] * (p["isink"] / (p["i7"] + p["isink"])) ** 2
-    zero = 1 / p["rz"] if p["rz"] > 0 else 1e3
+    gm6 = driver_gm(p)
+    zero = zero_conductance(p)
     g = np.array([
         [p["g1"], 0, 0, 0],
         [0, zero, -zero, 0],
@@ -266,7 +278,6 @@ def second_pole(p, cload):
         [0, 0, 0, cload],
     ])
     # poles: det(G + s C) = 0, from the generalised eigenvalues of (G, -C)
-    from scipy.linalg import eig
     values = eig(g, -c, right=False)
     poles = np.sort(np.abs(values[np.isfinite(values)]))
     if len(poles) < 2:

@@ -316,14 +316,22 @@ def read_csv_rows(path):
     return rows
 
 
-def bench_entry(name, config=ROOT / CONFIG):
-    table = tomllib.loads(Path(config).read_text())
-    for entry in table.get("bench", []):
+def config_entries(kind, config=ROOT / CONFIG):
+    """The entries of one kind ([[spec]], [[bench]], ...) of a configuration,
+    those of the files that it includes first."""
+    config = Path(config)
+    if not config.is_file():
+        raise DatasheetError(f"{shown(config)} is missing")
+    table = tomllib.loads(config.read_text())
+    entries = config_entries(kind, ROOT / table["include"]) if "include" in table else []
+    return entries + table.get(kind, [])
+
+
+def bench_entry(name):
+    for entry in config_entries("bench"):
         if entry.get("name") == name:
             return entry
-    if "include" in table:
-        return bench_entry(name, ROOT / table["include"])
-    raise DatasheetError(f"{shown(config)} has no bench {name}")
+    raise DatasheetError(f"{CONFIG} has no bench {name}")
 
 
 def post_figures(post, folder, log):
@@ -387,25 +395,6 @@ def agree(what, first, second, share):
 # ============================================================================
 # Rows of the specification
 # ============================================================================
-
-def spec_rows(config=ROOT / CONFIG):
-    """The [[spec]] rows of a configuration and of the files that it includes."""
-    config = Path(config)
-    if not config.is_file():
-        raise DatasheetError(f"{config} is missing")
-    table = tomllib.loads(config.read_text())
-    rows = []
-    if "include" in table:
-        rows += spec_rows(ROOT / table["include"])
-    return rows + table.get("spec", [])
-
-
-def corner_table(config=ROOT / CONFIG):
-    """The [[corner]] entries of a configuration and of the files that it includes."""
-    table = tomllib.loads(Path(config).read_text())
-    corners = corner_table(ROOT / table["include"]) if "include" in table else []
-    return corners + table.get("corner", [])
-
 
 def row_on(rows, figure_name):
     found = [row for row in rows if row.get("figure") == figure_name]
@@ -752,7 +741,7 @@ def passives(corner):
 
 
 def corners_section():
-    corners = {corner["name"]: corner for corner in corner_table()}
+    corners = {corner["name"]: corner for corner in config_entries("corner")}
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise DatasheetError(f"the configuration has no corner {', '.join(missing)}")
@@ -945,9 +934,10 @@ def area_section():
     width, height = layout_area()
     area = figure("ctrl", "ctrl_flow", "area_um2", TYPICAL)
     cells = figure("ctrl", "ctrl_flow", "cells", TYPICAL)
-    drawn = [cell["name"] for cell in tomllib.loads((ROOT / CONFIG).read_text()).get("cell", []) if cell.get("layout")]
-    plain = [name for name in tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"] if name not in drawn and name != "lyntap_ctrl"]
-    goals = [entry for entry in tomllib.loads((ROOT / "signoff" / "lyntap_core.toml").read_text()).get("goal", [])
+    tap = tomllib.loads((ROOT / CONFIG).read_text())
+    drawn = [cell["name"] for cell in tap.get("cell", []) if cell.get("layout")]
+    plain = [name for name in tap["library"]["cells"] if name not in drawn and name != "lyntap_ctrl"]
+    goals = [entry for entry in config_entries("goal", ROOT / "signoff" / "lyntap_core.toml")
              if entry.get("figure") == "lyntap_core.area_um2" and "max" in entry]
     goal = f", against the goal of {goals[0]['max']:g} um2 in the core's sign-off configuration" if goals else ""
     return f"""\
@@ -1126,7 +1116,7 @@ A deselected node below the range is not isolated to the leakage limit, because 
 
 def write(manifest):
     check_pins()
-    rows = spec_rows()
+    rows = config_entries("spec")
     measured = []
     for name in ("model", "corners", "rows", "ctrl"):
         measured += [(row, where, value) for row, where, value, _ in read_csv_rows(RUN[name].folder / "spec" / "values.csv")]

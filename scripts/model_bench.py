@@ -164,7 +164,7 @@ def fit(folder, header, netlist, vdd):
 
     p = dict(ron=ron, cbus=cbus, vos=vos, i1b=i1b, vlin=i1b / gm1, g1=g1, c1=c1, tm=0.0, cc=cc, rz=rz,
              i7=i7, v1q=v1q, vt6=vt6, isink=isink, g2=g2, vdd=vdd, vref=LEVEL, riso=riso)
-    second = i7 / vt6 * (isink / (i7 + isink)) ** 2 / (g2 + 1 / (riso + model_fit.RPAD))
+    second = model_fit.driver_gm(p) / (g2 + 1 / (riso + model_fit.RPAD))
     p["g1"] = gm1 * second / a0
 
     # loop gain: gm1 and the out1 node place the unity-gain frequency and margin
