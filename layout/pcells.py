@@ -2,7 +2,9 @@
 # pcells.py  kit PCells brought into gdstk
 # ----------------------------------------------------------------------------
 
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 
@@ -11,6 +13,13 @@ import gdstk
 KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KLAYOUT, "python"),
                 os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's library writes each preprocessed PCell module to a fixed name in
+# the temporary folder and deletes it after loading, so two layout builds at
+# once (sign-off builds its fault copies side by side) delete each other's
+# file. Each process takes a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lyntap_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import pya                  # noqa: E402
 import sg13g2_pycell_lib    # noqa: E402,F401  registers the library SG13_dev
