@@ -13,6 +13,10 @@
 vdd     vdd   0     pwl(0 0 1u {vdd})
 ibias   ibias 0     pwl(0 0 1u 1u)
 
+* The host's mirror drain and the wire to it load the pin with about 1 pF,
+* which takes the charge that the vbp line dumps on ibias as power-down ends.
+cibias  ibias 0     1p
+
 * tap
 xdut    in0   in1   in2   in3   pad   ibias sel0  sel1  pd    clk   rst_n vdd 0 lyntap
 

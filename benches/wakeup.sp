@@ -5,7 +5,8 @@
 * pd_ana on its first edge and closes channel 0 on the next.
 
 .param vdd=1.2 cload=20p
-.param v0={vdd-0.65} v1=0.20 v2=0.30 v3=0.10
+.param level=1
+.param v0={level == 1 ? 0.1 : vdd - 0.65} v1=0.20 v2=0.30 v3=0.10
 .include tap.inc
 
 * node levels
@@ -28,8 +29,22 @@ vclk    clk_src  0  pulse(0 {vdd} 3u 0.2n 0.2n 9.8n 20n 5)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pad) v(xdut.vbp)
-tran 2n 46u
-wrdata wakeup.txt v(pad) v(xdut.vbp)
+
+* Both ends of the input range, each at three pad loads. Each case is a
+* (name, level, load) triple from the lists below. The slowest case settles
+* 5.8 us after 3 us, so 14 us leaves the measure its 3 us inside the band.
+set names  = ( low_5p low_20p low_50p high_5p high_20p high_50p )
+set levels = ( 1      1       1       2       2        2 )
+set loads  = ( 5p     20p     50p     5p      20p      50p )
+foreach case 1 2 3 4 5 6
+  set name = $names[$case]
+  alterparam level = $levels[$case]
+  alterparam cload = $loads[$case]
+  reset
+  save v(pad) v(xdut.vbp)
+  tran 5n 14u
+  wrdata wakeup_{$name}.txt v(pad) v(xdut.vbp)
+  destroy all
+end
 .endc
 .end

@@ -87,9 +87,35 @@ def slew_rate(time, value, start, low=0.2, high=0.8):
     return (high - low) * step / (crossings[1] - crossings[0])
 
 
+def case_name(name, case):
+    """Figure name of one case: the case goes before the unit, so wake_us becomes wake_CASE_us."""
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{case}_{unit}" if stem else f"{name}_{case}"
+
+
+def largest(figures):
+    """(name, value) of the largest value in a dict of name to value."""
+    if not figures:
+        raise MeasureError("no figure to judge")
+    return max(figures.items(), key=lambda item: item[1])
+
+
+def measure(path, args):
+    """Settling time in us, overshoot in mV and slew rate in V/us of one table, None where not asked."""
+    data = read(path, ["time", args.column])
+    time, value = data["time"], data[args.column]
+    seconds = settling_time(time, value, args.start, args.band, args.share, args.settled_for)
+    passed = overshoot(time, value, args.start) * 1e3 if args.overshoot_name else None
+    rate = abs(slew_rate(time, value, args.start)) * 1e-6 if args.slew_name else None
+    return seconds * 1e6, passed, rate
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table")
+    parser.add_argument("tables", nargs="+", help="one transient table a case")
+    parser.add_argument("--names", nargs="+", help="one name a table: figures become NAME_CASE_UNIT, wake_low_us for instance")
+    parser.add_argument("--worst-name", help="also print the largest settling time of all tables under this name")
+    parser.add_argument("--worst-overshoot-name", help="also print the largest overshoot of all tables under this name")
     parser.add_argument("--column", required=True)
     parser.add_argument("--start", type=float, required=True, help="seconds")
     parser.add_argument("--band", type=float, help="volts")
@@ -99,20 +125,32 @@ def main(argv=None):
     parser.add_argument("--overshoot-name", help="also print the overshoot under this name, in mV")
     parser.add_argument("--slew-name", help="also print the 20 to 80 %% slew rate under this name, in V/us")
     args = parser.parse_args(argv)
+    if args.names is None and len(args.tables) > 1 or args.names is not None and len(args.names) != len(args.tables):
+        parser.error("give one name for each table")
+    if args.names is not None and len(set(args.names)) != len(args.names):
+        parser.error("give each table a name of its own")
+    if args.worst_overshoot_name and not args.overshoot_name:
+        parser.error("--worst-overshoot-name needs --overshoot-name")
+
     try:
-        data = read(args.table, ["time", args.column])
-        time, value = data["time"], data[args.column]
-        seconds = settling_time(time, value, args.start, args.band, args.share, args.settled_for)
-        passed = overshoot(time, value, args.start) if args.overshoot_name else None
-        rate = slew_rate(time, value, args.start) if args.slew_name else None
+        found = {}
+        for index, path in enumerate(args.tables):
+            case = args.names[index] if args.names else None
+            found[case] = measure(path, args)
+        worst = largest({case: seconds for case, (seconds, _, _) in found.items()}) if args.worst_name else None
+        worst_passed = largest({case: passed for case, (_, passed, _) in found.items()}) if args.worst_overshoot_name else None
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    show(args.name, seconds * 1e6)
-    if passed is not None:
-        show(args.overshoot_name, passed * 1e3)
-    if rate is not None:
-        show(args.slew_name, abs(rate) * 1e-6)
+
+    for case, (seconds, passed, rate) in found.items():
+        for name, value in ((args.name, seconds), (args.overshoot_name, passed), (args.slew_name, rate)):
+            if value is not None:
+                show(case_name(name, case) if case else name, value)
+    if worst is not None:
+        show(args.worst_name, worst[1])
+    if worst_passed is not None:
+        show(args.worst_overshoot_name, worst_passed[1])
     return 0
 
 

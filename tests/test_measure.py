@@ -11,7 +11,7 @@ import pytest
 
 from measure.dc_error import errors_at, worst
 from measure.margin import phase_margin, worst_margin
-from measure.settle import overshoot, settling_time, slew_rate
+from measure.settle import case_name, largest, overshoot, settling_time, slew_rate
 from measure.table import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -115,6 +115,20 @@ def test_slew_rate_of_a_ramp():
     value = 0.1 + 0.3 * np.clip((time - 2e-6) / 1e-6, 0, 1)
     assert slew_rate(time, value, 1e-6) == pytest.approx(0.3e6, rel=1e-3)
     assert slew_rate(time, 0.5 - value, 1e-6) == pytest.approx(-0.3e6, rel=1e-3)
+
+
+def test_case_name_goes_before_the_unit():
+    assert case_name("wake_us", "low_5p") == "wake_low_5p_us"
+    assert case_name("glitch_mv", "high_50p") == "glitch_high_50p_mv"
+    assert case_name("wake", "low") == "wake_low"
+
+
+def test_largest_in_both_orders():
+    assert largest({"low": 3.0, "mid": 5.0, "high": 4.0}) == ("mid", 5.0)
+    assert largest({"high": 4.0, "mid": 5.0, "low": 3.0}) == ("mid", 5.0)
+    assert largest({"low": 0.0, "high": -1.0}) == ("low", 0.0)
+    with pytest.raises(MeasureError):
+        largest({})
 
 
 def test_slew_rate_halves_with_a_slower_ramp():
@@ -269,3 +283,61 @@ def test_settle_command_line_prints_overshoot_and_slew():
     assert found["overshoot_mv"] == 0
     # 0.3 V exponential of 1 us: 20 to 80 % in ln(4) us
     assert found["slew_v_per_us"] == pytest.approx(0.18 / np.log(4), rel=1e-2)
+
+
+def write_trace(path, time, value):
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value))
+    path.write_text("time v(pad)\n" + rows + "\n")
+    return path
+
+
+WAKE = ["--column", "v(pad)", "--start", "3e-6", "--band", "1e-3", "--settled-for", "3e-6",
+        "--name", "wake_us", "--overshoot-name", "glitch_mv",
+        "--worst-name", "wake_us", "--worst-overshoot-name", "glitch_mv"]
+
+
+def test_settle_command_line_of_a_wake_up():
+    # 0 to 0.27 V in 0.7 us, then back to 0.1 V with 0.5 us: 0.7 us + 0.5 us ln(170)
+    result = run("settle", CASES / "wake_low.txt", "--column", "v(pad)", "--start", "3e-6", "--band", "1e-3",
+                 "--settled-for", "3e-6", "--name", "wake_us", "--overshoot-name", "glitch_mv")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["wake_us"] == pytest.approx(0.7 + 0.5 * np.log(170), rel=1e-3)
+    assert found["glitch_mv"] == pytest.approx(170, rel=1e-3)
+
+
+def test_settle_command_line_takes_the_worst_of_named_tables(tmp_path):
+    # slow: settles last (2 us ln(300)) and never passes its final value;
+    # low: settles first and has the largest glitch
+    slow = write_trace(tmp_path / "slow.txt", *exponential(tau=2e-6, start=3e-6, stop=40e-6))
+    ring = write_trace(tmp_path / "ring.txt", *ringing(start=3e-6))
+    result = run("settle", CASES / "wake_low.txt", slow, ring, "--names", "low", "slow", "ring", *WAKE)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["wake_slow_us"] == pytest.approx(2 * np.log(300), rel=2e-3)
+    assert found["glitch_slow_mv"] == 0
+    assert found["glitch_ring_mv"] == pytest.approx(300 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.3 ** 2)), rel=1e-3)
+    assert found["wake_low_us"] < found["wake_ring_us"] < found["wake_slow_us"]
+    assert found["glitch_slow_mv"] < found["glitch_ring_mv"] < found["glitch_low_mv"]
+    assert found["wake_us"] == found["wake_slow_us"]
+    assert found["glitch_mv"] == found["glitch_low_mv"]
+    swapped = figures(run("settle", ring, slow, CASES / "wake_low.txt", "--names", "ring", "slow", "low", *WAKE).stdout)
+    assert swapped == found
+
+
+def test_settle_command_line_fails_on_a_garbled_or_missing_table(tmp_path):
+    for bad in (CASES / "garbled.txt", tmp_path / "none.txt"):
+        result = run("settle", CASES / "wake_low.txt", bad, "--names", "low", "bad", *WAKE)
+        assert result.returncode != 0 and "wake_us" not in result.stdout
+
+
+def test_settle_command_line_fails_on_an_unsettled_case(tmp_path):
+    late = write_trace(tmp_path / "late.txt", *exponential(tau=5e-6, start=3e-6, stop=16e-6))
+    result = run("settle", CASES / "wake_low.txt", late, "--names", "low", "late", *WAKE)
+    assert result.returncode != 0 and "wake_us" not in result.stdout
+
+
+def test_settle_command_line_needs_a_name_for_each_table():
+    for names in ([], ["low"], ["low", "low"]):
+        result = run("settle", CASES / "wake_low.txt", CASES / "wake_low.txt", *(["--names", *names] if names else []), *WAKE)
+        assert result.returncode != 0 and "wake_us" not in result.stdout

@@ -1,0 +1,57 @@
+* powerdown.sp  pad current of the powered-down tap
+* ----------------------------------------------------------------------------
+* Two copies of the tap without its control, powered down with every channel
+* open, hold the pad at 0.1 V and at VDD - 0.65 V. A current the tap sinks
+* from the pad is positive.
+
+.param vdd=1.2
+.include ../cells/lyntap_mux.spice
+.include ../cells/lyntap_bias.spice
+.include ../cells/lyntap_core.spice
+.include ../cells/lyntap_iso.spice
+
+* supply and static control
+vdd     vdd   0     {vdd}
+vpd     pd_ana 0    {vdd}
+vch0    ch0   0     0
+vch1    ch1   0     0
+vch2    ch2   0     0
+vch3    ch3   0     0
+
+* node levels
+vsrc0   src0  0     0.10
+vsrc1   src1  0     0.20
+vsrc2   src2  0     0.30
+vsrc3   src3  0     {vdd - 0.65}
+rsrc0   src0  in0   10k
+rsrc1   src1  in1   10k
+rsrc2   src2  in2   10k
+rsrc3   src3  in3   10k
+
+* tap with the pad at the bottom of the range
+ibias_lo  ibias_lo 0    1u
+xmux_lo   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_lo vdd 0  lyntap_mux
+xbias_lo  ibias_lo vbp_lo pd_ana pd_n_lo vdd 0                          lyntap_bias
+xcore_lo  bus_lo out_lo out_lo vbp_lo pd_ana pd_n_lo vdd 0              lyntap_core
+xiso_lo   out_lo pad_lo 0                                               lyntap_iso
+vpad_lo   pad_lo 0      0.10
+
+* tap with the pad at the top of the range
+ibias_hi  ibias_hi 0    1u
+xmux_hi   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_hi vdd 0  lyntap_mux
+xbias_hi  ibias_hi vbp_hi pd_ana pd_n_hi vdd 0                          lyntap_bias
+xcore_hi  bus_hi out_hi out_hi vbp_hi pd_ana pd_n_hi vdd 0              lyntap_core
+xiso_hi   out_hi pad_hi 0                                               lyntap_iso
+vpad_hi   pad_hi 0      {vdd - 0.65}
+
+* rshunt gives the floating bus and the idle core nodes a DC path
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+op
+let sunk_low_na = -1e9 * i(vpad_lo)
+let sunk_high_na = -1e9 * i(vpad_hi)
+let pad_leak_na = (abs(sunk_low_na) + abs(sunk_high_na) + abs(abs(sunk_low_na) - abs(sunk_high_na))) / 2
+print sunk_low_na sunk_high_na pad_leak_na
+.endc
+.end
