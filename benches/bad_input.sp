@@ -1,9 +1,11 @@
-* bad_input.sp  a node below the input range
+* bad_input.sp  nodes outside the input range
 * ----------------------------------------------------------------------------
 * First run: the selected node sits at 0 V, below the range. The buffer
 * follows it as far down as its output goes, and the tail current must stay
-* within the limit that the limiter sets. Second run: a deselected node sits
-* at 0 V while the selected one is at the top of the range.
+* within the limit that the limiter sets. Then a deselected node sits at 0 V
+* and at vdd while the selected one is at the top of the range, and at vdd
+* once more with the selected one at the bottom, where the off PMOS sees
+* the most drain voltage.
 *
 * The two stages are instantiated here on their own, not through lyntap_core,
 * because the tail current is read from device probes, which only the
@@ -39,10 +41,10 @@ rsrc1   src1  in1   10k
 rsrc2   src2  in2   10k
 rsrc3   src3  in3   10k
 
-* node levels, node 0 or node 1 at 0 V
-.param deselected=0
-vsrc0   src0  0     {deselected ? vtop : 0}
-vsrc1   src1  0     {deselected ? 0 : 0.2}
+* node levels: node 0 at 0 V, then node 1 at 0 V, at vdd, at vdd
+.param case=0
+vsrc0   src0  0     {case == 0 ? 0 : (case == 3 ? 0.1 : vtop)}
+vsrc1   src1  0     {case == 0 ? 0.2 : (case == 1 ? 0 : vdd)}
 vsrc2   src2  0     0.3
 vsrc3   src3  0     {vtop}
 
@@ -53,10 +55,27 @@ let boost = @n.xinput.xmlim1.nsg13_lv_pmos[ids] + @n.xinput.xmlim2.nsg13_lv_pmos
 let tail_ua = 1e6 * abs(@n.xinput.xmtail.nsg13_lv_pmos[ids] + boost)
 let pad_mv = 1e3 * v(pad)
 print tail_ua pad_mv
-alterparam deselected=1
+alterparam case=1
 reset
 op
-let leak_bad_na = 1e9 * abs(i(vsrc1))
-print leak_bad_na
+let leak_zero_na = 1e9 * abs(i(vsrc1))
+print leak_zero_na
+set zero = $&leak_zero_na
+alterparam case=2
+reset
+op
+let leak_vdd_na = 1e9 * abs(i(vsrc1))
+print leak_vdd_na
+set top = $&leak_vdd_na
+alterparam case=3
+reset
+op
+let leak_vdd_low_na = 1e9 * abs(i(vsrc1))
+let leak = vector(3)
+let leak[0] = $zero
+let leak[1] = $top
+let leak[2] = leak_vdd_low_na
+let leak_bad_na = vecmax(leak)
+print leak_vdd_low_na leak_bad_na
 .endc
 .end

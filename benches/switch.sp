@@ -1,0 +1,55 @@
+* switch.sp  closed switch resistance over the input range
+* ----------------------------------------------------------------------------
+* Channel 0 of three muxes is closed by static levels, with its node at the
+* bottom, the middle and the top of the range. The bus steps 1 mV either
+* side of the node, so the gate current of the closed switch, common to both
+* points, drops out of the resistance. The open channels sit at the far end
+* of the range on sources of their own.
+
+.param vdd=1.2 vtop={vdd-0.65}
+.include ../cells/lyntap_mux.spice
+
+* supply and static control
+vdd     vdd   0     {vdd}
+vch0    ch0   0     {vdd}
+vch1    ch1   0     0
+vch2    ch2   0     0
+vch3    ch3   0     0
+
+* bus step
+vstep   step  0     0
+
+* bottom of the range
+vlow    low      0     0.1
+vbuslow buslow   step  0.1
+vfarlow farlow   0     {vtop}
+xlow    low   farlow farlow farlow ch0 ch1 ch2 ch3 buslow vdd 0 lyntap_mux
+
+* middle
+vmid    mid      0     0.3
+vbusmid busmid   step  0.3
+vfarmid farmid   0     0.1
+xmid    mid   farmid farmid farmid ch0 ch1 ch2 ch3 busmid vdd 0 lyntap_mux
+
+* top
+vtop    top      0     {vtop}
+vbustop bustop   step  {vtop}
+vfartop fartop   0     0.1
+xtop    top   fartop fartop fartop ch0 ch1 ch2 ch3 bustop vdd 0 lyntap_mux
+
+* The stack nodes carry a few fA at -40 C, so the tolerances are tight.
+.options reltol=1e-6 vntol=1e-10 abstol=1e-17
+.control
+set num_threads=1
+dc vstep -1e-3 1e-3 2e-3
+let r_low_kohm = 2e-3 / abs(i(vlow)[1] - i(vlow)[0]) / 1e3
+let r_mid_kohm = 2e-3 / abs(i(vmid)[1] - i(vmid)[0]) / 1e3
+let r_top_kohm = 2e-3 / abs(i(vtop)[1] - i(vtop)[0]) / 1e3
+let each = vector(3)
+let each[0] = r_low_kohm
+let each[1] = r_mid_kohm
+let each[2] = r_top_kohm
+let r_max_kohm = vecmax(each)
+print r_low_kohm r_mid_kohm r_top_kohm r_max_kohm
+.endc
+.end
