@@ -96,3 +96,92 @@ Fix: the fit may take 5000 evaluations and still fails if it does not converge. 
 In a CI run on a clean clone of commit 474ae3f, the model_without_boost fault was not simulated: its copy's `make layout model` stopped with 'No such file or directory: /tmp/via_stack_code_pre.py' from the kit's PCell library. The library preprocesses its via_stack module into a file of fixed name in the temporary folder and deletes it after loading, and sign-off builds the fault copies side by side, so one build deleted the other's file. Four builds at once, three times over, failed 2 of 12 times on that commit.
 
 Fix: the layout script gives each process a temporary folder of its own before it loads the kit's library, and removes it on exit. Five rounds of four builds at once then all passed, and each gave the same geometry as before.
+
+## 16. A deselected node at either rail
+
+The first mux switch was an lv NMOS of 0.15/4 um beside an lv PMOS of 0.15/0.13 um. A deselected node at 0 V drew 7.7 nA and one at vdd 3.2 nA at fast_hot, against 2 nA for each node (bad_input bench and a static deck, extracted core). Single devices at fast_hot (`python3 sizing/switch_leakage.py`, ff, 125 C, 1.32 V) give the mechanism at each rail. The node current of each device was split by its gate and bulk terminals and by a second run with the gate 0.4 V further off, which stops the channel and leaves the junction and the gate edge.
+
+The table below gives the node current with the bus at the top of the range (0.67 V).
+
+| Rail | Device | Node current | Channel | Gate | Bulk | 0.1 V across | vdd across | Swing |
+|---|---|---|---|---|---|---|---|---|
+| 0 V | lv NMOS 0.15/4 | 7.72 nA | 7.72 nA | 0.4 pA | 0.1 pA | 6.59 nA | 8.27 nA | 102 mV/dec |
+| 0 V | lv PMOS 0.15/0.13 | 19 pA | none | 1.1 pA | 28 pA | | | |
+| vdd | lv NMOS 0.15/4 | 3 pA | none | 2.9 pA | 0.4 pA | | | |
+| vdd | lv PMOS 0.15/0.13 | 1.83 nA | 1.83 nA | 0.2 pA | 9 pA | 1.18 nA | 2.81 nA | 119 mV/dec |
+
+At 0 V the leakage is subthreshold current of the NMOS channel at V_GS = 0, with little DIBL, since the device is long. At vdd it is the subthreshold current of the short PMOS at V_SG = 0, with strong DIBL, so the worst case there has the bus at the bottom of the range: 2.64 nA in the PMOS and 0.59 nA in the NMOS, whose V_GS to the bus is then -0.1 V. Junction and gate currents stay below 30 pA at either rail. The off gate of a switch cannot go below vss or above vdd, so only the device itself can hold a node at a rail.
+
+The table below gives the scaling of single devices off at their rail, with their on-resistance at the top of the range at slow_cold and slow_hot and their gate current when on at 0.1 V and fast_hot.
+
+| Device | Off at its rail | On, top, slow_cold | On, top, slow_hot | Gate current on |
+|---|---|---|---|---|
+| lv NMOS 0.15/4 | 7.72 nA | 196 kOhm | 317 kOhm | 4.2 nA |
+| lv NMOS 0.15/10 | 3.92 nA | 447 kOhm | 752 kOhm | 10.4 nA |
+| lv NMOS 3 x 0.15/10 | 1.26 nA | 1.34 MOhm | 2.26 MOhm | 30.9 nA |
+| lv NMOS 4 x 0.15/10 | 0.94 nA | 1.79 MOhm | 3.01 MOhm | 40.9 nA |
+| lv NMOS 0.3/10 | 3.52 nA | 206 kOhm | 375 kOhm | 14.3 nA |
+| lv NMOS 4 x 0.3/10 | 0.78 nA | 824 kOhm | 1.50 MOhm | 56.5 nA |
+| lv NMOS 1/10 | 6.69 nA | 56 kOhm | 111 kOhm | 34.7 nA |
+| lv NMOS 2/10 | 13.2 nA | 27 kOhm | 55 kOhm | 64.7 nA |
+| lv PMOS 0.15/1 | 0.22 nA | 162 MOhm | 4.5 MOhm | |
+| lv PMOS 0.3/1 | 0.34 nA | 45 MOhm | 1.7 MOhm | |
+| hv NMOS 0.3/0.45 | 0.04 nA | 457 MOhm | 1.7 MOhm | none |
+| hv NMOS 0.5/0.45 | 0.05 nA | 109 MOhm | 997 kOhm | none |
+| hv NMOS 1/0.45 | 0.07 nA | 30 MOhm | 469 kOhm | none |
+| hv PMOS 0.3/0.4 | 0.15 nA | over 1 GOhm | over 1 GOhm | none |
+
+Four facts follow. First, the lv NMOS off current does not scale with width: 0.15 um leaks 3.9 nA and 2 um leaks 13.2 nA at L = 10 um, so about 3 nA of every device runs along its channel edges, and a minimum-width device keeps little of its width's advantage. Second, a stack of n devices with a floating middle leaks about 1/n as much, the same as one device n times as long (the kit's lv model is valid to L = 10 um, so longer channels are drawn as stacks). Third, the thick-oxide hv NMOS leaks 100 times less than the lv NMOS, but at 1.08 V with the node at the top of the range its V_GS of 0.65 V leaves it nearly off at slow_cold, and the hv PMOS conducts nowhere in the range. Fourth, the lv NMOS carries gate tunnelling current of about 5 to 7 nA per um2 when on at fast_hot with the node at 0.1 V.
+
+## 17. Gate current of a long lv NMOS stack
+
+An lv-only switch of four 0.3/10 um NMOS in series beside a 0.3/1 um PMOS holds a node at 0 V to 0.82 nA and a node at vdd to 0.39 nA at fast_hot. Its 12 um2 of gate then carries 56 nA of tunnelling current when on, which leaves the bus only through the channel and the 10 kOhm source, and the bus stands 16.1 mV above a 0.1 V source at fast_hot (single devices, `python3 sizing/switch_leakage.py`). The same holds for every lv stack long enough for the leakage: its offset grows with the square of the length and fails the 8 mV of the route row at fast_hot.
+
+Fix: a thick-oxide hv NMOS in parallel. It carries the bottom and middle of the range (11 to 27 kOhm at 0.1 V for 0.5/0.45 um), so the stack's gate current returns through it, while it leaks 0.05 nA at 0 V and draws no gate current. The lv stack still carries the top of the range at slow_cold, where the hv NMOS is nearly off. With the final sizes of section 18 (hv NMOS 0.5/0.45 um, four lv NMOS of 0.15/10 um in series, lv PMOS 0.3/1 um) the offset from gate current at 0.1 V and fast_hot is 0.64 mV, against 0.29 mV with the first switch (single devices).
+
+## 18. Stack charge on the open bus at slow_cold
+
+With the four 0.3/10 um devices and a 1/0.45 um hv NMOS, the route bench at slow_cold stopped at 12.12 us with 'timestep too small' on ibias, as the second channel closed (route bench on a copy of the cell with those sizes, `signoff sim` at slow_cold). The 12 um2 of lv gate release their channel charge onto the bus when the channel opens, and the stack's inner nodes, coupled below ground, keep draining the bus through the break cycle. The open bus fell from 0.10 V to -0.21 V in 20 ns, and the simulator failed as the hv NMOS of the next channel closed onto it. Without the hv NMOS, or with the first 0.15/4 um NMOS beside it, the same deck ran past that point.
+
+Fix: the stack is four 0.15/10 um devices, half the gate area, since the edge leakage of section 16 makes a narrow stack leak little more (0.94 nA against 0.78 nA), and the hv NMOS is 0.5/0.45 um. Sizes were tried in the route deck at slow_cold, run by hand from the bench's run folder:
+
+| Stack | hv NMOS | Route at slow_cold |
+|---|---|---|
+| 4 x 0.3/10 um | 1/0.45, 0.5/0.45 or 1/0.6 um | stops at 12.12 us |
+| 3 x 0.3/10 um | 1/0.45 um | runs past 14 us (deck cut there) |
+| 4 x 0.15/10 um | 1/0.45 um | stops at 22.14 us |
+| 4 x 0.15/10 um | 0.5/0.45 or 2/0.45 um | routes 4 channels |
+
+The open bus still falls by up to 240 mV in a break cycle (to -142 mV from 0.10 V), against 31 mV with the first switch, and passes the next node by 22 mV as that channel closes. In the first change of channel the pad moves by at most 3.3 mV, against 4.8 mV before, and the route bench routes 4 channels at every corner. The stop with the 1/0.45 um hv NMOS shows that the deck runs close to the simulator's limit at slow_cold.
+
+The table below gives the final switch against the first one in the benches. The bad_input and route figures of the first switch come from the new decks run by hand on the first cell at fast_hot, its on-resistance from `sizing/switch_leakage.py` and its settling from the README's CI run.
+
+| Figure | First switch | Final switch |
+|---|---|---|
+| Deselected node at 0 V, selected at the top, fast_hot | 7.72 nA | 1.03 nA |
+| Deselected node at vdd, selected at the top, fast_hot | 1.83 nA | 0.34 nA |
+| Deselected node at vdd, selected at the bottom, fast_hot | 3.21 nA | 0.41 nA |
+| Deselected nodes in the range, fast_hot (leakage bench) | 0.56 nA | 0.11 nA |
+| Largest on-resistance over the range | 292 kOhm (slow_hot) | 1.69 MOhm (slow_cold, top) |
+| Settling, typical and slow_hot, 20 pF | 3.83 and 5.38 us | 3.83 and 5.36 us |
+| Route, worst error at fast_hot | 2.90 mV | 2.82 mV |
+
+## 19. Wake-up glitch at the bottom of the input range
+
+Waking to a node at 0.1 V, the pad first climbs towards V_GS6 and then falls back to the node level. The glitch is 167 mV at typical with 5 pF, 256 mV at slow_cold with 5 pF, 139 mV at slow_hot and 53 mV at fast_hot (wakeup bench, extracted core, `signoff sim` at each corner with the mux of commit 5b4c8f8). Waking to the top of the range gives no glitch but an overshoot at 50 pF, 99 mV at slow_cold and 42 mV at typical. The wake-up time stays at 5.8 us or less, against 30 us.
+
+In power-down xmpd holds out1 at vss and the pad load pulls out to vss, so C_c holds no charge. When vbp falls, the load turns on with the driver still off, and out1 follows out through the uncharged C_c. In a probe run of the wakeup deck at typical with 5 pF, before the ibias capacitor, which is not kept, out was at 0.17 V with out1 at 0.17 V at 3.5 us, and at 0.27 V with out1 at 0.29 V at 3.7 us. The driver turns on only when out1 reaches V_GS6 (0.30 V at typical), so the pad peaks near V_GS6 before the loop pulls it back. The first stage cannot hold out1 down while out rises, because it would have to sink about C_c/(C_c + C_L) of the 8 uA load current, 4.5 uA at 5 pF. The glitch is therefore largest at 5 pF and at slow_cold, where V_GS6 is highest.
+
+The bias block reaches only vbp and pd_n, and vbp sets the tail and the load together, so no change in lyntap_bias can lift out1 ahead of the load. Holding out1 near V_GS6 in power-down would turn the driver on and make the pad sink several uA in power-down.
+
+Tried: a 1 pF cap_cmim (25.8/25.8 um) from pd_n to out1 in copies of the stages, so the rising pd_n lifts out1 as power-down ends (wakeup, stability and settle benches with `--schematic` on a patched copy of the cells, against the same copy unpatched). The glitch at typical fell from 164 to 39 mV at 5 pF and from 101 to 46 mV at 50 pF, and the overshoot of the top node at 50 pF from 42 to 29 mV. At fast_hot every case stayed under 1 mV. At slow_cold the glitch fell only from 253 to 150 mV at 5 pF and from 141 to 98 mV at 50 pF, and the overshoot of the top node at 50 pF from 110 to 65 mV, because the kicked out1 drains while vbp falls. The capacitor lowers the phase margin at fast_hot with 50 pF from 65.1 to 62.8 degrees and slows settling at slow_hot with 20 pF from 5.14 to 5.18 us, and it adds 670 um2 to the core (8924 of 9000 um2). It was not taken, because it does not remove the glitch at slow_cold and its lift depends on the load.
+
+No fix. The glitch is stated as measured in the datasheet and the run record, 256 mV at worst (slow_cold, 0.1 V node, 5 pF).
+
+## 20. Pad current in power-down at fast_hot
+
+With the tap powered down, the pad held at VDD - 0.65 V sinks 404 nA at fast_hot, 25 nA at slow_hot, 2.4 nA at typical and 0.009 nA at slow_cold (powerdown bench, extracted core). The off driver xm6 (10/0.4 um, V_GS = 0) carries it, 2.45 nA at typical of the 2.41 nA at the pad (schematic operating point).
+
+Tried: a 20/0.13 um NMOS foot switch (four fingers) between the source of xm6 and vss, gated by pd_n, in copies of the stages (schematic). The stack cut the pad current at fast_hot to 31 nA (20 nA with the pad at 0.1 V), at slow_hot to 3.4 nA sourced and at typical to 0.15 nA. A 10/0.4 um foot left 124 nA. The phase margin at fast_hot with 50 pF moved from 65.13 to 65.01 degrees. The settle, wakeup, offset and DC error benches were not run with the foot switch.
+
+Not taken: the foot switch is a change to the drawn output stage, and its layout, extraction and the benches it touches were not redone. The powerdown bench prints the pad current of the present circuit at every corner.
