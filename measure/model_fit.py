@@ -310,65 +310,141 @@ def fit_loop(p, cload, unity, margin, phase_margin):
 # ============================================================================
 # Boost onset and release
 # ============================================================================
+# A gate line holds the overdrive v of its diode in units of n U_T. Its
+# current is knee i1b ln^2(1 + e^(v/2)), exponential below the knee and
+# square-law above it, and tau i1b is its charge per n U_T. The rectifiers
+# see the side difference behind the sense mirrors' lag tau_sense. Beyond
+# the dead zone that difference pushes the line, and inside it the PMOS
+# source's excess pulls the line back until it idles at standing times i1b.
 
-STANDING = 0.02
+def line_current(v, spec):
+    return spec * np.logaddexp(0.0, 0.5 * np.asarray(v, float)) ** 2
 
 
-def _lag(line, target, step, tau, rest):
-    """One step of a gate line's lag, whose time constant is tau at the rest
-    current and inversely proportional to the line's current."""
-    constant = tau * rest / (max(line, 0.0) + STANDING * rest)
-    return line + (target - line) * (1 - np.exp(-step / constant))
+def line_level(current, spec):
+    """Overdrive at which the line carries current."""
+    return 2.0 * np.log(np.expm1(np.sqrt(current / spec)))
 
 
-def boost_lines(time, vd, p, tau_rise, tau_fall):
-    """Drive current of the model's first stage, stepped along vd(t)."""
+def _line_step(v, target, step, charge, spec, idle_level):
+    """One step of a gate line with the target frozen: an exponential-Euler
+    half step gives the rates at the midpoint, which then carry the whole
+    step."""
+    push = max(target, 0.0)
+    pull = max(-target, 0.0)
+
+    def rates(level):
+        soft = np.logaddexp(0.0, 0.5 * level)
+        back = np.exp(min(idle_level - level, 50.0))
+        force = push - pull * (1.0 - back) - spec * soft ** 2
+        stiffness = spec * soft / (1.0 + np.exp(-0.5 * level)) + pull * back
+        return force, stiffness
+
+    force, stiffness = rates(v)
+    middle = v + force / stiffness * -np.expm1(-0.5 * stiffness * step / charge)
+    force, stiffness = rates(middle)
+    return v + force / stiffness * -np.expm1(-stiffness * step / charge)
+
+
+def boost_lines(time, vd, p, tau_rise, tau_fall, standing, knee, tau_sense):
+    """(drive current of the model's first stage, boost of its rise line),
+    stepped along vd(t) from rest."""
     x = np.tanh(np.asarray(vd, float) / p["vlin"])
-    rise = fall = 0.0
+    sensed = np.empty(len(x))
+    sensed[0] = x[0]
+    for n in range(1, len(x)):
+        decay = np.exp(-(time[n] - time[n - 1]) / tau_sense)
+        sensed[n] = x[n - 1] + (sensed[n - 1] - x[n - 1]) * decay
+    x = sensed
+    idle = standing * p["i1b"]
+    spec = knee * p["i1b"]
+    idle_level = float(line_level(idle, spec))
+    rise = fall = idle_level
     drive = np.empty(len(time))
+    boost_rise = np.empty(len(time))
     for n in range(len(time)):
-        total = min(p["i1b"] + rise + fall, p["i1lim"])
+        boost_rise[n] = line_current(rise, spec) - idle
+        total = min(p["i1b"] + boost_rise[n] + line_current(fall, spec) - idle, p["i1lim"])
         drive[n] = total
         if n + 1 == len(time):
             break
         step = time[n + 1] - time[n]
-        rise = _lag(rise, p["k"] * total * max(x[n] - p["xdz"], 0.0), step, tau_rise, p["i1b"])
-        fall = _lag(fall, p["k"] * total * max(-x[n] - p["xdz"], 0.0), step, tau_fall, p["i1b"])
-    return drive
+        rise = _line_step(rise, p["k"] * total * (x[n] - p["xdz"]), step, tau_rise * p["i1b"], spec, idle_level)
+        fall = _line_step(fall, p["k"] * total * (-x[n] - p["xdz"]), step, tau_fall * p["i1b"], spec, idle_level)
+    return drive, boost_rise
 
 
-def _step_cases(time, vin, vout, v1, p, windows):
+def share_of_line(vd, rise, stage2, level):
+    """Output share of the pull-up at each rise-line voltage in level, read
+    off the forced sweep (vd, rise, stage2) with out1 and out held."""
+    vd = _rising(vd, "difference sweep")
+    rise = np.asarray(rise, float)
+    output = np.asarray(stage2, float)
+    ahead = vd >= 0
+    if ahead.sum() < 3 or np.any(np.diff(rise[ahead]) > 1e-4):
+        raise MeasureError("the rise line does not fall as the input difference grows")
+    if rise[ahead][0] - rise[ahead][-1] < 0.1:
+        raise MeasureError("the rise line barely moves over the sweep")
+    extra = output[ahead] - float(np.median(output[vd <= 0]))
+    # np.interp wants the line voltage rising
+    return np.interp(np.asarray(level, float), rise[ahead][::-1], np.maximum(extra, 0.0)[::-1])
+
+
+def _step_cases(time, vin, vout, v1, share, p, windows):
+    """Each window is (start, judged, end): the lines are stepped from start,
+    at rest before the edge, and compared from judged on, after the edge's
+    own spike through the compensation capacitor."""
     time = _rising(time, "time")
     cases = []
-    for start, end in windows:
+    for start, judged, end in windows:
         grid = np.arange(start, end, 5e-9)
-        if len(grid) < 20 or grid[-1] > time[-1]:
+        if len(grid) < 20 or grid[0] < time[0] or grid[-1] > time[-1] or not start <= judged < end:
             raise MeasureError(f"the window {start:g} to {end:g} s is too short or outside the run")
-        vin_g, vout_g, v1_g = (np.interp(grid, time, np.asarray(v, float)) for v in (vin, vout, v1))
+        vin_g, vout_g, v1_g, share_g = (np.interp(grid, time, np.asarray(v, float)) for v in (vin, vout, v1, share))
         measured = -(p["cc"] * np.gradient(v1_g - vout_g, grid) + p["c1"] * np.gradient(v1_g, grid))
-        cases.append((grid, vin_g - vout_g + p["vos"], measured))
-    scale = max(float(np.max(np.abs(measured))) for _, _, measured in cases)
+        cases.append((grid, vin_g - vout_g + p["vos"], measured, share_g, grid >= judged))
+    scale = max(float(np.max(np.abs(case[2][case[4]]))) for case in cases)
+    share_scale = max(float(np.max(case[3][case[4]])) for case in cases)
     if scale <= 0:
         raise MeasureError("no first-stage current in the step windows")
-    return cases, scale
+    if share_scale <= 0:
+        raise MeasureError("no output share in the step windows")
+    return cases, scale, share_scale
+
+
+# The fit drives the idle current to its lower bound at every corner, and
+# slowly, so the idle is held at STANDING times i1b instead.
+STANDING = 1e-5
+LAG_NAMES = ("tau_rise", "tau_fall", "knee", "tau_sense")
 
 
 def fit_lags(step, windows, p):
-    """(tau_rise, tau_fall, rms) of the boost lines that best match the first
-    stage's current over the step windows, where out1 stays off the rails
-    and the current flows through the compensation capacitor. step is
-    (time, vin, vout, v1)."""
-    cases, scale = _step_cases(*step, p, windows)
+    """Line parameters (LAG_NAMES) and the rms residue that best match the
+    first stage's current and the output share over the step windows, where
+    out1 stays off the rails and the current flows through the compensation
+    capacitor. step is (time, vin, vout, v1, share).
+
+    The share is compared as its square root. The last millivolt of a step
+    settles while the share dies away, and a plain difference would leave
+    that tail almost unweighted.
+    """
+    cases, scale, share_scale = _step_cases(*step, p, windows)
 
     def residual(x):
+        tau_rise, tau_fall, knee, tau_sense = np.exp(x)
         errors = []
-        for grid, difference, measured in cases:
-            drive = boost_lines(grid, difference, p, np.exp(x[0]), np.exp(x[1]))
-            errors.append((drive * np.tanh(difference / p["vlin"]) - measured) / scale)
+        for grid, difference, measured, share, judged in cases:
+            drive, boost_rise = boost_lines(grid, difference, p, tau_rise, tau_fall, STANDING, knee, tau_sense)
+            modelled = np.minimum(p["m2"] * np.maximum(boost_rise, 0.0), p["imob_lim"])
+            errors.append(((drive * np.tanh(difference / p["vlin"]) - measured) / scale)[judged])
+            errors.append(((np.sqrt(modelled) - np.sqrt(np.maximum(share, 0.0))) / np.sqrt(share_scale))[judged])
         return np.concatenate(errors)
 
-    result = least_squares(residual, [np.log(0.2e-6), np.log(0.2e-6)],
-                           bounds=([np.log(2e-9), np.log(2e-9)], [np.log(20e-6), np.log(20e-6)]))
+    start = np.log([20e-9, 10e-9, 0.01, 0.4e-6])
+    lower = np.log([1e-9, 1e-9, 1e-4, 1e-9])
+    upper = np.log([20e-6, 20e-6, 100.0, 2e-6])
+    result = least_squares(residual, start, bounds=(lower, upper))
     if not result.success:
         raise MeasureError(f"lag fit failed: {result.message}")
-    return float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(np.sqrt(np.mean(result.fun ** 2)))
+    fitted = dict(zip(LAG_NAMES, (float(value) for value in np.exp(result.x))))
+    return fitted, float(np.sqrt(np.mean(result.fun ** 2)))

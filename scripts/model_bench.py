@@ -23,13 +23,14 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVEL = 0.4
 LOADS = {"5p": 5e-12, "20p": 20e-12, "50p": 50e-12}
 FIT_LOAD = "20p"
+MARGIN_LOAD = "50p"
 STEP_START = 20e-6
 BAND = 1e-3
 SETTLED_FOR = 2e-6
 STEP_EDGES = (1e-6, 11e-6)
 MODEL_PARAMETERS = ("ron", "cbus", "vos", "i1b", "vlin", "k", "xdz", "i1lim", "g1", "c1", "tm",
-                    "tau_rise", "tau_fall", "standing", "cc", "rz", "i7", "v1q", "vt6", "isink", "g2",
-                    "m2", "imob_lim", "vdd", "vref", "riso")
+                    "tau_rise", "tau_fall", "standing", "knee", "tau_sense", "cc", "rz", "i7", "v1q", "vt6",
+                    "isink", "g2", "m2", "imob_lim", "vdd", "vref", "riso")
 
 
 class BenchError(Exception):
@@ -147,7 +148,7 @@ def fit(folder, header, netlist, vdd):
     fields.update(v1q=f"{v1q_closed:.6f}", out_low=f"{LEVEL - 0.05:.3f}", out_high=f"{LEVEL + 0.05:.3f}")
     run(folder, "forced", transistor_deck("forced.sp", fields, header, netlist),
         ["difference.txt", "driver.txt", "output.txt", "passives.txt"])
-    difference = read(folder / "difference.txt", ["v-sweep", "stage1", "stage2"], least_rows=100)
+    difference = read(folder / "difference.txt", ["v-sweep", "stage1", "stage2", "v(xcore.rise)"], least_rows=100)
     drive = read(folder / "driver.txt", ["v-sweep", "stage2"], least_rows=100)
     i7, v1q, vt6, isink = model_fit.driver(drive["v-sweep"], drive["stage2"])
     out = read(folder / "output.txt", ["v-sweep", "stage2"], least_rows=5)
@@ -155,11 +156,14 @@ def fit(folder, header, netlist, vdd):
     ac = read(folder / "passives.txt", ["frequency", "y1_re", "y1_im", "yo_re", "yo_im"], least_rows=20)
     cc, c1, rz, g1 = model_fit.passives(ac["frequency"], ac["y1_re"], ac["y1_im"], ac["yo_re"], ac["yo_im"])
 
-    # rest current of the first stage from its slew before the boost builds
+    # rest current of the first stage from its slew before the boost builds,
+    # and the output share along both steps
     run(folder, "stage_step", transistor_deck("stage_step.sp", fields, header, netlist), ["stage_step.txt"])
-    step = read(folder / "stage_step.txt", ["time", "v(inp)", "v(out)", "v(xcore.out1)"], least_rows=100)
+    step = read(folder / "stage_step.txt", ["time", "v(inp)", "v(out)", "v(xcore.out1)", "v(xcore.rise)"], least_rows=100)
     trace = (step["time"], step["v(inp)"], step["v(out)"], step["v(xcore.out1)"])
     i1b = min(model_fit.rest_current(*trace, cc, c1, edge) for edge in STEP_EDGES)
+    share = model_fit.share_of_line(difference["v-sweep"], difference["v(xcore.rise)"], difference["stage2"],
+                                    step["v(xcore.rise)"])
     gm1 = model_fit.slope_at_zero(difference["v-sweep"], difference["stage1"])
 
     p = dict(ron=ron, cbus=cbus, vos=vos, i1b=i1b, vlin=i1b / gm1, g1=g1, c1=c1, tm=0.0, cc=cc, rz=rz,
@@ -179,9 +183,9 @@ def fit(folder, header, netlist, vdd):
     p["g1"] = p["i1b"] / p["vlin"] * second / a0
 
     # onset and release of the boost lines over both steps
-    windows = [(edge + 0.02e-6, edge + 4e-6) for edge in STEP_EDGES]
-    p["tau_rise"], p["tau_fall"], lag_rms = model_fit.fit_lags(trace, windows, p)
-    p["standing"] = model_fit.STANDING
+    windows = [(edge - 0.1e-6, edge + 0.02e-6, edge + 4e-6) for edge in STEP_EDGES]
+    lines, lag_rms = model_fit.fit_lags(trace + (share,), windows, p)
+    p.update(lines, standing=model_fit.STANDING)
 
     figures = {
         "a0_db": 20 * math.log10(a0),
@@ -222,18 +226,43 @@ def agreement(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def worst(errors):
+    """(load, error) of the largest error in a dict of load to error."""
+    if not errors:
+        raise BenchError("no settling error to judge")
+    return max(errors.items(), key=lambda item: item[1])
+
+
+def model_folder(folder, name, p):
+    path = folder / f"model_{name}"
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "model.inc").write_text(model_card(p))
+    return path
+
+
 def compare(folder, header, netlist, p):
     results = {}
     for name, cload in LOADS.items():
-        model_folder = folder / f"model_{name}"
-        model_folder.mkdir(parents=True, exist_ok=True)
-        (model_folder / "model.inc").write_text(model_card(p))
-        lines = fill((DECKS / "model_step.sp").read_text(), {"cload": cload})
-        run(model_folder, "model_step", lines, ["settle.txt"])
-        transistor_folder = folder / f"transistors_{name}"
-        run(transistor_folder, "settle", settle_deck(cload, header, netlist), ["settle.txt"])
-        results[name] = (settle_time(model_folder / "settle.txt"), settle_time(transistor_folder / "settle.txt"))
+        model = model_folder(folder, name, p)
+        run(model, "model_step", fill((DECKS / "model_step.sp").read_text(), {"cload": cload}), ["settle.txt"])
+        transistors = folder / f"transistors_{name}"
+        run(transistors, "settle", settle_deck(cload, header, netlist), ["settle.txt"])
+        results[name] = (settle_time(model / "settle.txt"), settle_time(transistors / "settle.txt"))
     return results
+
+
+def fitted_margin(folder, p):
+    """(phase margin, unity-gain frequency) of the fitted model's own loop at
+    MARGIN_LOAD, from an .ac of the compiled model."""
+    model = model_folder(folder, f"loop_{MARGIN_LOAD}", p)
+    fields = {"level": LEVEL, "cload": LOADS[MARGIN_LOAD]}
+    run(model, "model_loop", fill((DECKS / "model_loop.sp").read_text(), fields), ["model_loop.txt"])
+    return loop_margin(model / "model_loop.txt")
+
+
+def loop_margin(table):
+    loop = read(table, ["frequency", "t_re", "t_im"], least_rows=50)
+    return phase_margin(loop["frequency"], loop["t_re"], loop["t_im"])
 
 
 def main():
@@ -252,6 +281,7 @@ def main():
         p, figures = fit(folder, header, netlist, float(vdd))
         results = compare(folder, header, netlist, p)
         errors = {name: agreement(*pair) for name, pair in results.items()}
+        figures[f"pm_model_{MARGIN_LOAD}_deg"], figures[f"fu_model_{MARGIN_LOAD}_hz"] = fitted_margin(folder, p)
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -261,10 +291,10 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, (model, transistors) in results.items():
-        suffix = "" if name == FIT_LOAD else f"_{name}"
-        print(f"settle_model{suffix}_us = {model * 1e6:.6g}")
-        print(f"settle_transistors{suffix}_us = {transistors * 1e6:.6g}")
-        print(f"settle_error{suffix}_pct = {errors[name]:.6g}")
+        print(f"settle_model_{name}_us = {model * 1e6:.6g}")
+        print(f"settle_transistors_{name}_us = {transistors * 1e6:.6g}")
+        print(f"settle_error_{name}_pct = {errors[name]:.6g}")
+    print(f"settle_error_pct = {worst(errors)[1]:.6g}")
     return 0
 
 

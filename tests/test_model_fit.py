@@ -3,21 +3,23 @@
 # ----------------------------------------------------------------------------
 
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from measure import model_fit
 from measure.margin import phase_margin
 from measure.table import MeasureError
 
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import model_bench  # noqa: E402
 
 BASE = dict(ron=1.3e5, cbus=65e-15, vos=0.3e-3, i1b=0.77e-6, vlin=0.064, g1=0.14e-6, c1=0.1e-12,
             tm=44e-9, cc=6.5e-12, rz=6.4e3, i7=8.1e-6, v1q=0.28, vt6=0.043, isink=2e-3, g2=8.9e-6,
             vdd=1.2, vref=0.4, riso=1.5e3, k=0.9, xdz=0.2, i1lim=2.7e-6, m2=7.3, imob_lim=14e-6,
-            tau_rise=0.18e-6, tau_fall=0.15e-6, standing=0.02)
+            tau_rise=20e-9, tau_fall=10e-9, standing=1e-4, knee=0.01, tau_sense=0.4e-6)
 
 
 # ============================================================================
@@ -226,56 +228,149 @@ def test_second_pole_of_the_miller_stage():
 # Boost onset and release
 # ============================================================================
 
-def test_lag_heads_for_its_target():
-    line = 0.0
+LINES = dict(tau_rise=40e-9, tau_fall=20e-9, standing=model_fit.STANDING, knee=0.05, tau_sense=0.3e-6)
+
+
+def test_line_level_inverts_the_line_current():
+    for current in (1e-9, 0.05e-6, 3e-6):
+        level = model_fit.line_level(current, 0.1e-6)
+        assert model_fit.line_current(level, 0.1e-6) == pytest.approx(current, rel=1e-9)
+
+
+def test_line_current_is_exponential_below_the_knee_and_square_law_above():
+    spec = 0.1e-6
+    low = model_fit.line_current(np.array([-14.0, -13.0]), spec)
+    assert low[1] / low[0] == pytest.approx(np.e, rel=1e-3)
+    high = model_fit.line_current(np.array([40.0, 80.0]), spec)
+    assert high[1] / high[0] == pytest.approx(4.0, rel=0.01)
+
+
+def test_line_heads_for_a_positive_target():
+    spec, charge = 0.1e-6, 20e-9 * 0.77e-6
+    idle = model_fit.line_level(1e-9, spec)
+    level = idle
     for _ in range(20000):
-        line = model_fit._lag(line, 1e-6, 1e-9, 0.2e-6, 1e-6)
-    assert line == pytest.approx(1e-6, rel=1e-3)
+        level = model_fit._line_step(level, 1e-6, 1e-9, charge, spec, idle)
+    assert model_fit.line_current(level, spec) == pytest.approx(1e-6, rel=1e-3)
 
 
-def test_lag_is_faster_with_more_current():
-    # the time constant at a full line is 1/(1 + standing) of that at rest
-    empty = model_fit._lag(0.0, 2e-6, 1e-9, 0.2e-6, 1e-6)
-    full = model_fit._lag(1e-6, 3e-6, 1e-9, 0.2e-6, 1e-6)
-    assert full - 1e-6 > 10 * empty
+def test_line_released_at_the_rate_of_the_pull():
+    # far below the knee, d ln L / dt = -(pull + L) / charge, whose solution
+    # is L(t) = pull L0 e^(-a) / (pull + L0 (1 - e^(-a))) with a = pull t / charge
+    spec, charge, pull, start = 1.0, 0.2e-6 * 1e-6, 0.3e-6, 1e-6
+    idle = model_fit.line_level(1e-15, spec)
+    level = model_fit.line_level(start, spec)
+    for _ in range(500):
+        level = model_fit._line_step(level, -pull, 1e-9, charge, spec, idle)
+    decay = np.exp(-pull * 500e-9 / charge)
+    expected = pull * start * decay / (pull + start * (1 - decay))
+    assert model_fit.line_current(level, spec) == pytest.approx(expected, rel=0.01)
+
+
+def test_line_idles_under_a_pull():
+    spec, charge = 0.05e-6, 20e-9 * 0.77e-6
+    idle = model_fit.line_level(1e-9, spec)
+    level = model_fit.line_level(1e-6, spec)
+    for _ in range(40000):
+        level = model_fit._line_step(level, -0.2e-6, 1e-9, charge, spec, idle)
+    assert model_fit.line_current(level, spec) == pytest.approx(1e-9, rel=0.02)
 
 
 def test_boost_lines_without_boost_keep_the_rest_current():
     time = np.arange(0, 1e-6, 1e-9)
-    drive = model_fit.boost_lines(time, 0.3 + 0 * time, dict(BASE, k=0.0), 0.2e-6, 0.2e-6)
+    drive, rise = model_fit.boost_lines(time, 0.3 + 0 * time, dict(BASE, k=0.0), *LINES.values())
     assert np.allclose(drive, BASE["i1b"])
+    assert np.allclose(rise, 0.0, atol=1e-10)
 
 
-def synthetic_step(p, tau_rise, tau_fall):
-    """A trace whose first-stage current is the model's own, for both edges."""
-    time = np.arange(0, 10e-6, 5e-9)
-    vd = np.where(time < 5e-6, 0.3 * np.exp(-time / 1.5e-6), -0.3 * np.exp(-(time - 5e-6) / 1.5e-6))
-    current = np.empty_like(time)
-    for start, stop in ((0, 5e-6), (5e-6, 10e-6)):
-        inside = (time >= start) & (time < stop)
-        drive = model_fit.boost_lines(time[inside], vd[inside] + p["vos"], p, tau_rise, tau_fall)
-        current[inside] = drive * np.tanh((vd[inside] + p["vos"]) / p["vlin"])
+def onset(tau_sense):
+    """Time at which a step of the input difference has raised the drive by
+    half its final boost."""
+    time = np.arange(0, 6e-6, 5e-9)
+    vd = np.where(time >= 0.5e-6, 0.3, 0.0)
+    drive, _ = model_fit.boost_lines(time, vd, BASE, *dict(LINES, tau_sense=tau_sense).values())
+    return time[np.nonzero(drive - BASE["i1b"] > 0.5 * (drive[-1] - BASE["i1b"]))[0][0]]
+
+
+def test_sense_lag_delays_the_onset():
+    assert onset(1e-6) > onset(0.1e-6) + 0.3e-6
+    assert onset(0.1e-6) < onset(1e-6)
+
+
+def test_boost_on_the_rising_side_only():
+    time = np.arange(0, 4e-6, 5e-9)
+    for sign in (1, -1):
+        drive, rise = model_fit.boost_lines(time, sign * 0.3 + 0 * time, BASE, *LINES.values())
+        assert drive[-1] > 2 * BASE["i1b"]
+        assert (rise[-1] > 0.5e-6) == (sign > 0)
+
+
+def synthetic_step(p, lines):
+    """A trace whose first-stage current and output share are the model's own,
+    for a rising edge at 1 us and a falling one at 6 us, each settled long
+    before the next."""
+    time = np.arange(0, 11e-6, 5e-9)
+    vd = np.where(time < 1e-6, 0.0, np.where(time < 6e-6, 0.3 * np.exp(-(time - 1e-6) / 0.5e-6),
+                                             -0.3 * np.exp(-(time - 6e-6) / 0.5e-6)))
+    drive, rise = model_fit.boost_lines(time, vd + p["vos"], p, *lines.values())
+    current = drive * np.tanh((vd + p["vos"]) / p["vlin"])
+    share = np.minimum(p["m2"] * rise, p["imob_lim"])
     vout = 0.1 + 0.01 * time / 1e-6
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
     v1 = vout + 0.3 - charge / p["cc"]
-    return time, vout + vd, vout, v1
+    return time, vout + vd, vout, v1, share
+
+
+WINDOWS = [(0.9e-6, 1.0e-6, 5e-6), (5.9e-6, 6.0e-6, 10e-6)]
 
 
 def test_fit_lags_recovers_onset_and_release():
     p = dict(BASE, c1=0.0)
-    trace = synthetic_step(p, 0.3e-6, 0.1e-6)
-    windows = [(0.02e-6, 4e-6), (5.02e-6, 9e-6)]
-    tau_rise, tau_fall, rms = model_fit.fit_lags(trace, windows, p)
-    assert tau_rise == pytest.approx(0.3e-6, rel=0.05)
-    assert tau_fall == pytest.approx(0.1e-6, rel=0.05)
-    assert rms < 0.01
+    trace = synthetic_step(p, LINES)
+    fitted, rms = model_fit.fit_lags(trace, WINDOWS, p)
+    assert rms < 1e-3
+    assert set(fitted) == set(model_fit.LAG_NAMES)
+    for name in model_fit.LAG_NAMES:
+        assert fitted[name] == pytest.approx(LINES[name], rel=0.05), name
+
+
+def test_fit_lags_tells_a_slow_sense_lag_from_a_fast_one():
+    p = dict(BASE, c1=0.0)
+    slow, _ = model_fit.fit_lags(synthetic_step(p, dict(LINES, tau_sense=0.6e-6)), WINDOWS, p)
+    fast, _ = model_fit.fit_lags(synthetic_step(p, dict(LINES, tau_sense=0.15e-6)), WINDOWS, p)
+    assert slow["tau_sense"] > 2 * fast["tau_sense"]
 
 
 def test_fit_lags_rejects_a_window_outside_the_run():
     p = dict(BASE, c1=0.0)
-    trace = synthetic_step(p, 0.3e-6, 0.1e-6)
+    trace = synthetic_step(p, LINES)
     with pytest.raises(MeasureError):
-        model_fit.fit_lags(trace, [(9e-6, 12e-6)], p)
+        model_fit.fit_lags(trace, [(9e-6, 9.1e-6, 12e-6)], p)
+
+
+def test_fit_lags_needs_an_output_share():
+    p = dict(BASE, c1=0.0)
+    time, vin, vout, v1, share = synthetic_step(p, LINES)
+    with pytest.raises(MeasureError):
+        model_fit.fit_lags((time, vin, vout, v1, 0 * share), WINDOWS, p)
+
+
+def test_share_of_line_reads_the_sweep():
+    vd = np.linspace(-0.3, 0.3, 301)
+    rise = np.where(vd > 0, 1.15 - 2.0 * vd, 1.15)
+    stage2 = 1e-6 + np.where(vd > 0, 40e-6 * vd, 0.0)
+    # 0.95 V sits at vd = 0.1 V, 4 uA above the rest
+    found = model_fit.share_of_line(vd, rise, stage2, np.array([1.2, 1.15, 0.95, 0.75]))
+    assert found == pytest.approx([0.0, 0.0, 4e-6, 8e-6], abs=1e-9)
+
+
+def test_share_of_line_needs_a_falling_line():
+    vd = np.linspace(-0.3, 0.3, 301)
+    stage2 = 1e-6 + np.where(vd > 0, 40e-6 * vd, 0.0)
+    with pytest.raises(MeasureError):
+        model_fit.share_of_line(vd, np.where(vd > 0, 1.15 + 2.0 * vd, 1.15), stage2, np.array([1.0]))
+    with pytest.raises(MeasureError):
+        model_fit.share_of_line(vd, 1.15 + 0 * vd, stage2, np.array([1.0]))
 
 
 # ============================================================================
@@ -296,6 +391,44 @@ def test_printed_reads_the_last_value():
         model_bench.printed("cin = nan-ish\n", "cin")
     with pytest.raises(model_bench.BenchError):
         model_bench.printed("other = 1\n", "cin")
+
+
+def test_worst_takes_the_largest_error_in_either_order():
+    assert model_bench.worst({"5p": 2.0, "20p": 7.5, "50p": 3.0}) == ("20p", 7.5)
+    assert model_bench.worst({"50p": 3.0, "20p": 7.5, "5p": 2.0}) == ("20p", 7.5)
+    assert model_bench.worst({"5p": 9.0, "50p": 1.0}) == ("5p", 9.0)
+    assert model_bench.worst({"50p": 1.0, "5p": 9.0}) == ("5p", 9.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst({})
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def test_loop_margin_of_a_two_pole_loop():
+    # T = 1000 / ((1 + j f / 100 Hz) (1 + j f / 200 kHz))
+    unity = brentq(lambda f: 1000 / np.hypot(1, f / 100) / np.hypot(1, f / 200e3) - 1, 1e3, 1e6)
+    margin = 180 - np.degrees(np.arctan(unity / 100) + np.arctan(unity / 200e3))
+    found_margin, found_unity = model_bench.loop_margin(CASES / "model_loop.txt")
+    assert found_margin == pytest.approx(margin, abs=0.5)
+    assert found_unity == pytest.approx(unity, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["model_loop_garbled.txt", "absent.txt"])
+def test_loop_margin_of_a_bad_table_fails(name):
+    with pytest.raises(MeasureError):
+        model_bench.loop_margin(CASES / name)
+
+
+def test_bench_without_its_environment_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert model_bench.main() == 1
 
 
 def test_fill_needs_every_field():

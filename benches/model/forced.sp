@@ -3,8 +3,9 @@
 * The loop is opened: out and inn sit on one source at the level, out1 on a
 * source at its closed-loop level, and vdiff sets the input difference.
 * i(vf1) is the current that the first stage pushes into out1, i(vfo) the
-* current that the second stage pushes into out. The run fills in the
-* fields between @ signs.
+* current that the second stage pushes into out. The rise line's voltage
+* along the sweep maps that line to the output share in the step run. The
+* run fills in the fields between @ signs.
 
 .param level=@level@ v1q=@v1q@
 
@@ -29,7 +30,7 @@ set wr_vecnames
 dc vdiff -0.3 0.3 2m
 let stage1 = i(vf1)
 let stage2 = i(vfo)
-wrdata difference.txt stage1 stage2
+wrdata difference.txt stage1 stage2 v(xcore.rise)
 
 * second stage against out1
 dc vf1 0 @vdd@ 2m

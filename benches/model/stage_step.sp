@@ -24,6 +24,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 21u
-wrdata stage_step.txt v(inp) v(out) v(xcore.out1) v(pad)
+wrdata stage_step.txt v(inp) v(out) v(xcore.out1) v(xcore.rise) v(pad)
 .endc
 .end
