@@ -97,7 +97,7 @@ class Run:
 # control run counts two cores at -j 1.
 RUNS = (
     Run("model", CONFIG, ("model",), True, 2, 2),
-    Run("corners", CONFIG, ("route", "stability", "wakeup", "boost", "bad_input", "operating"), True, 2, 2),
+    Run("corners", CONFIG, ("route", "stability", "wakeup", "boost", "bad_input", "operating", "powerdown", "switch"), True, 2, 2),
     Run("rows", CONFIG, ("quiescent", "leakage", "dc_error", "offset"), False, 2, 2),
     Run("ctrl", CONFIG, ("ctrl_bench", "ctrl_flow"), False, 1, 2),
     Run("extra", EXTRA_CONFIG, ("boost_sweep", "tail_op"), True, 2, 2),
@@ -646,6 +646,8 @@ def settle_plot(folder, corners):
 # ============================================================================
 
 STEP = "0.1 to 0.4 V step"
+WAKE_CASES = "0.1 V and VDD - 0.65 V, 5 to 50 pF"
+WAKE_LEVELS = (("low", "0.1 V"), ("high", "VDD - 0.65 V"))
 RANGE_ENDS = "0.1 V, 0.3 V and VDD - 0.65 V in"
 
 # (figure, condition, bench, printed name, load of the run, unit, decimals, scale)
@@ -659,9 +661,13 @@ SIGNAL = [
     ("Loop gain at DC", "0.3 V in", "stability", "a0_mid_db", "20p", "dB", 1, 1),
     ("Loop gain at DC", "VDD - 0.65 V in", "stability", "a0_high_db", "20p", "dB", 1, 1),
     ("Supply current of bias and core", "0.3 V in, at rest", "stability", "idd_mid_ua", "20p", "uA", 2, 1),
-    ("Wake-up to 1 mV at the pad", "from pd released, 20 pF", "wakeup", "wake_us", None, "us", 2, 1),
+    ("Wake-up to 1 mV at the pad", f"from pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
     ("Start-up of vbp to 1 %", "the same", "wakeup", "bias_start_us", None, "us", 2, 1),
-    ("Pad overshoot on wake-up", "the same", "wakeup", "glitch_mv", None, "mV", 1, 1),
+    ("Pad glitch on wake-up", "the same", "wakeup", "glitch_mv", None, "mV", 1, 1),
+    ("Pad current in power-down", "larger of the pad at 0.1 V and at VDD - 0.65 V, sunk", "powerdown", "pad_leak_na", None, "nA", 2, 1),
+    ("Closed switch resistance", "node at 0.1 V", "switch", "r_low_kohm", None, "kOhm", 1, 1),
+    ("Closed switch resistance", "node at 0.3 V", "switch", "r_mid_kohm", None, "kOhm", 1, 1),
+    ("Closed switch resistance", "node at VDD - 0.65 V", "switch", "r_top_kohm", None, "kOhm", 1, 1),
     ("Tail current, selected node at 0 V", "below the input range", "bad_input", "tail_ua", None, "uA", 3, 1),
     ("Pad level, selected node at 0 V", "below the input range", "bad_input", "pad_mv", None, "mV", 1, 1),
 ]
@@ -693,6 +699,35 @@ def signal_table(rows):
         lines.append([label, condition, least, fixed(typical, decimals), greatest, unit, limits_of(rows, f"{bench}.{name}", load),
                       bench_source("corners", bench, (load,))])
     return table(["Figure", "Condition", "Least", "Typical", "Greatest", "Unit", "Limit", "Source"], lines)
+
+
+def wakeup_section():
+    lines = []
+    for corner in CORNERS:
+        for level, shown_level in WAKE_LEVELS:
+            cells = []
+            for load in LOADS:
+                case = f"{level}_{load}"
+                cells += [fixed(figure("corners", "wakeup", f"wake_{case}_us", corner), 2),
+                          fixed(figure("corners", "wakeup", f"glitch_{case}_mv", corner), 1)]
+            lines.append([corner, shown_level, *cells])
+    header = ["Corner", "Node"] + [f"{heading}, {picofarads(load)}" for load in LOADS for heading in ("Wake-up (us)", "Glitch (mV)")]
+    glitch = {corner: figure("corners", "wakeup", "glitch_mv", corner) for corner in CORNERS}
+    worst_corner, worst = largest(glitch)
+    pad = {corner: figure("corners", "powerdown", "pad_leak_na", corner) for corner in CORNERS}
+    pad_corner, pad_worst = largest(pad)
+    sunk = [[corner, fixed(figure("corners", "powerdown", "sunk_low_na", corner), 3),
+             fixed(figure("corners", "powerdown", "sunk_high_na", corner), 3)] for corner in CORNERS]
+    return f"""\
+The wakeup bench releases reset with pd asserted, then clears pd at 3 us and closes channel 0 one clock edge after pd_ana falls. It wakes the tap six times at each corner, to a node at each end of the input range with each of three pad loads, and measures the time from 3 us until the pad last enters the 1 mV band around its final value. The glitch is the largest excursion of the pad past its final value in the direction of the step. The wakeup row judges the worst of the six cases. The table below gives every case, {bench_source("corners", "wakeup")}.
+
+{table(header, lines)}
+
+Waking to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back. In power-down out1 is held at vss and the pad load pulls out to vss, so C_c holds no charge, and out1 follows out up until the driver turns on. The worst glitch is {worst:.0f} mV at {worst_corner}. A node that must not see this excursion should be selected only after the pad has settled.
+
+In power-down every channel is open and the output stage is off. The powerdown bench holds the pad of the powered-down tap at 0.1 V and at VDD - 0.65 V. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The off driver carries it, so it grows with temperature and with a fast process, to {pad_worst:.0f} nA at {pad_corner}.
+
+{table(["Corner", "Pad at 0.1 V", "Pad at VDD - 0.65 V"], sunk)}"""
 
 
 # ============================================================================
@@ -814,9 +849,13 @@ def boost_section(rows, plots):
     (k_low, k_low_corner), k_typical, (k_high, k_high_corner) = spread(k)
     (d_low, d_low_corner), d_typical, (d_high, d_high_corner) = spread(doubling)
     k_row = row_on(rows, "boost.k")
-    ratio_row = row_on(rows, "boost.tail_ratio")
+    ratio_rows = {row["name"]: row for row in rows if row.get("figure") == "boost.tail_ratio"}
+    if set(ratio_rows) != {"boost_doubles", "boost_ceiling"}:
+        raise DatasheetError(f"the rows on boost.tail_ratio are {', '.join(sorted(ratio_rows))}, not boost_doubles and boost_ceiling")
+    ratio = {corner: figure("corners", "boost", "tail_ratio", corner) for corner in CORNERS}
+    (r_low, r_low_corner), _, (r_high, r_high_corner) = spread(ratio)
     return f"""\
-The boost bench simulates the input stage with the bias block on their schematics. It holds out1 at its closed-loop level of 0.26 V and sweeps the input difference by 300 mV each way around 0.3 V. k is the slope of the boost against the difference of the two side currents, between 0.1 I_B and 0.5 I_B above rest, taken on each side and averaged. The specification sets k between {k_row["min"]:g} and {k_row["max"]:g}, and the largest tail at {ratio_row["min"]:g} times its rest value or more.
+The boost bench simulates the input stage with the bias block on their schematics. It holds out1 at its closed-loop level of 0.26 V and sweeps the input difference by 300 mV each way around 0.3 V. k is the slope of the boost against the difference of the two side currents, between 0.1 I_B and 0.5 I_B above rest, taken on each side and averaged. The specification sets k between {k_row["min"]:g} and {k_row["max"]:g}, and the largest tail at {ratio_rows["boost_doubles"]["min"]:g} times its rest value or more. An own row, boost_ceiling, holds it at {ratio_rows["boost_ceiling"]["max"]:g} times at most, the rest current and the 3 I_B that the limiter allows. The largest tail runs from {r_low:.2f} ({r_low_corner}) to {r_high:.2f} ({r_high_corner}) times its rest value.
 
 At typical k is {k_typical:.3f} and the tail doubles at {d_typical:.1f} mV of input difference. Over the corners k runs from {k_low:.3f} ({k_low_corner}) to {k_high:.3f} ({k_high_corner}), and the doubling difference from {d_low:.1f} mV ({d_low_corner}) to {d_high:.1f} mV ({d_high_corner}). The table below gives the figures at each corner, schematic.
 
@@ -876,8 +915,7 @@ The plot below gives the loop gain and its phase at 0.3 V in at typical for each
 
 
 def model_name(kind, load):
-    suffix = "" if load == "20p" else f"_{load}"
-    return f"settle_{kind}{suffix}_{'pct' if kind == 'error' else 'us'}"
+    return f"settle_{kind}_{load}_{'pct' if kind == 'error' else 'us'}"
 
 
 def settling_section(steps, verdicts, plots_folder, plots):
@@ -904,13 +942,26 @@ The model bench fits the behavioural model at each corner from block runs of the
 
 {table(header, lines)}
 
-The model_agreement row holds the error at 20 pF to {limit_text(row)}. The model is {error:.1f} % off at {where}, so the row is {"met" if met else "not met"}. No row judges the other loads or corners.
+The model_agreement row holds the largest error of the three loads to {limit_text(row)}, which contains the 20 pF case and is stricter. The model is {error:.1f} % off at {where}, so the row is {"met" if met else "not met"}. The other corners are recorded here against an aim of {MODEL_AIM_PCT} %, and no row judges them.
+
+{margin_text(rows)}
 
 The plot below gives the step at 20 pF at typical{"" if worst == TYPICAL else f" and at {worst}, where the transistors settle slowest ({worst_value:.2f} us)"}, transistors and model together. The lower panels show the distance from the final value, with the 1 mV band shaded.
 
 ![Settling of the step, transistors and model]({plots["settle"]})
 
 {run_line("model")}"""
+
+
+def margin_text(rows):
+    """A paragraph on the fitted model's own phase margin at 50 pF, which an own row judges."""
+    row = row_on(rows, "model.pm_model_50p_deg")
+    margins = {corner: figure("model", "model", "pm_model_50p_deg", corner) for corner in CORNERS}
+    (low, low_corner), typical, (high, high_corner) = spread(margins)
+    return (f"The bench also closes the fitted model's own loop with 50 pF at the pad, in an .ac of the model alone. Its phase margin is "
+            f"{typical:.1f} deg at typical and runs from {low:.1f} deg ({low_corner}) to {high:.1f} deg ({high_corner}). The row "
+            f"{row['name']} holds it to {limit_text(row)} at every corner. Because the figure comes from the fitted card alone, a fault "
+            f"in the circuit that this row catches shows that the model's parameters are taken from the circuit.")
 
 
 def layout_area():
@@ -1051,6 +1102,7 @@ def pending_rows(kind="spec"):
 
 
 MODEL_AIM_PCT = 5
+RAIL_CASES = ("leak_zero_na", "leak_vdd_na", "leak_vdd_low_na")
 
 
 def model_use():
@@ -1081,6 +1133,7 @@ def limits_section(verdicts):
     leak = {corner: figure("corners", "bad_input", "leak_bad_na", corner) for corner in CORNERS}
     tail = {corner: figure("corners", "bad_input", "tail_ua", corner) for corner in CORNERS}
     pad = {corner: figure("corners", "bad_input", "pad_mv", corner) for corner in CORNERS}
+    rails = [[corner, *(fixed(figure("corners", "bad_input", name, corner), 3) for name in RAIL_CASES)] for corner in CORNERS]
     leak_row = [verdict for verdict in verdicts if verdict[0]["name"] == "bad_input_leak"]
     if len(leak_row) != 1:
         raise DatasheetError("the bad_input_leak row has no single value at its corner")
@@ -1101,11 +1154,15 @@ def limits_section(verdicts):
                + table(["Row", "Figure", "Value", "Limit", "Listed in signoff/pending"], lines)) if lines else \
         "Every row of the specification is met in these runs, at the rows' own corners."
     return f"""\
-The input range is 0.1 V to VDD - 0.65 V, for a node behind at most 10 kOhm, with 5 to 50 pF parallel with 1 MOhm at the pad. The figures of this datasheet are simulated inside these conditions only, apart from the two cases below.
+The input range is 0.1 V to VDD - 0.65 V, for a node behind at most 10 kOhm, with 5 to 50 pF parallel with 1 MOhm at the pad. The figures of this datasheet are simulated inside these conditions only, apart from the cases below.
 
-A selected node below the range is followed down as far as the output goes. At 0 V the pad sits at {max(pad.values()):.1f} mV or less, and the limiter holds the tail at {max(tail.values()):.3f} uA or less over the corners (bad_input bench, schematic).
+A selected node below the range is followed down as far as the output goes. At 0 V the pad sits at {max(pad.values()):.1f} mV or less, and the tail stays at {max(tail.values()):.3f} uA or less over the corners, because the loop stays closed and no boost flows (bad_input bench, schematic). The limiter that caps the boost is held by the boost_ceiling row of section 6, not by this case.
 
-A deselected node below the range is not isolated to the leakage limit, because the off NMOS switch then has no negative V_GS. At 0 V, with the selected node at the top of the range, it leaks {value:.2f} nA at fast_hot against the limit of {row["max"]:g} {row["unit"]}, and {leak[TYPICAL]:.3f} nA at typical. The largest leakage over the corners is at {worst_leak[0]}. The row bad_input_leak is {status}.
+A deselected node may sit at either rail. The bad_input bench holds one at 0 V and at vdd with the selected node at the top of the range, and at vdd once more with the selected node at the bottom, where the off PMOS sees the most drain voltage. The table below gives the current into that node in nA, schematic.
+
+{table(["Corner", "Node at 0 V", "Node at vdd", "Node at vdd, selected at the bottom"], rails)}
+
+The largest is {value:.2f} nA at fast_hot, against the limit of {row["max"]:g} {row["unit"]}, so the row bad_input_leak is {status}. The largest over the corners is at {worst_leak[0]}.
 
 {run_line("corners")}
 
@@ -1201,6 +1258,12 @@ The table below gives the figures that the specification sets at one corner, or 
 {fixed_section(rows, measured)}
 
 {run_line("rows")}
+
+### 5.4 Wake-up and power-down
+
+{wakeup_section()}
+
+{run_line("corners")}
 
 ## 6. Tail boost
 

@@ -185,3 +185,49 @@ With the tap powered down, the pad held at VDD - 0.65 V sinks 404 nA at fast_hot
 Tried: a 20/0.13 um NMOS foot switch (four fingers) between the source of xm6 and vss, gated by pd_n, in copies of the stages (schematic). The stack cut the pad current at fast_hot to 31 nA (20 nA with the pad at 0.1 V), at slow_hot to 3.4 nA sourced and at typical to 0.15 nA. A 10/0.4 um foot left 124 nA. The phase margin at fast_hot with 50 pF moved from 65.13 to 65.01 degrees. The settle, wakeup, offset and DC error benches were not run with the foot switch.
 
 Not taken: the foot switch is a change to the drawn output stage, and its layout, extraction and the benches it touches were not redone. The powerdown bench prints the pad current of the present circuit at every corner.
+
+## 21. Model settling at 50 pF
+
+The model of section 13 settled within 0.8 % and 0.1 % of the transistors at 5 and 20 pF at typical, but 16.9 % late at 50 pF (20.4 % at fast_hot). Probes on the limiter and on the output share's mirror in a copy of the extracted core (typical, 50 pF) showed the cause. The transistors' tail boost starts 0.55 us after the edge, peaks at 1.6 uA at 1.65 us and is gone at 2.6 us, and the output share follows it. The model's rise line started at the edge, peaked at 1.2 uA at 1.5 us and then decayed as 1/t, so the end of the slew came late and the ring was slow.
+
+Each attempt below was fitted to the block runs of one model bench run at typical, which is not kept, with the model steps rerun against that run's transistor steps. The figures are the errors at 5, 20 and 50 pF.
+
+1. Below the dead zone the side difference pulls the line back at the rate of the PMOS source's excess, so the release is exponential rather than 1/t: 5.1, 5.0 and 9.7 %.
+2. The line node holds its diode's overdrive, with the EKV current form and a fitted idle current and knee: 2.9, 3.3 and 9.2 %, lag fit residue 1.5 %. The first-stage current no longer shows the boost once the input difference is small, so the lag fit could not see the release.
+3. The output share in the lag fit, read from the rise line's voltage (v(xcore.rise)) through the forced sweep's map of line voltage to share: 3.0, 3.9 and 12.3 %, residue 7.6 %. The line alone could not match both the current and the share.
+4. A lag on the side difference that the rectifiers see (the sense mirrors), started in each window at the value just after the edge: 13.4, 15.9 and 14.5 %. The lag saw no onset delay in the fit, and in closed loop the boost came late.
+5. The same lag started from rest before the edge: 5.6, 8.1 and 6.6 %, residue 2.8 %, with tau_sense of 0.46 us.
+6. In place of the lag of attempt 5, each side's copy as a diode node whose lag falls as its current grows: residue 4.1 %, not run further. Separate lags for the push and pull paths converged to one value (0.46 us), and so did separate lags for the onset and the release (0.47 and 0.48 us).
+7. Attempt 5 with the share compared as its square root in the lag fit, since the last millivolt settles while the share dies away and a plain difference leaves that tail almost unweighted: 3.4, 5.5 and 4.7 % (on the block runs of a later run at typical, after the two fixes below).
+
+Fix: attempt 7. The idle current went to the fit's lower bound at every corner and made the fit take 500 to 700 evaluations (85 to 112 s), and on the one_cc_unit circuit it stopped at the evaluation limit, so the idle is held at 1e-5 times i1b and the fit converges in 2 to 3 s. The fit steps the lines with an exponential midpoint rule, since a plain exponential-Euler step was 1 % off a known release after 500 steps.
+
+At fast_hot the fit set the knee at 1e-4 of i1b, where the line's overdrive reaches 300 n U_T. The model took ln(1 + limexp(v/2)), and limexp runs linear far below that, so the compiled model carried about a third of the fitted line current and slewed at 0.155 against 0.205 V/us (20.7 % at 50 pF). The soft-plus is now computed without the exponential of a large argument, which gave 4.6, 5.6 and 7.3 % on the same fast_hot fit.
+
+The table below gives the model bench's figures after these fixes (`signoff sim` of the model bench at the four corners, extracted core, cells of commit 07b60d1). The row takes the worst of the three loads at typical.
+
+| Corner | 5 pF model | 5 pF transistors | Error | 20 pF model | 20 pF transistors | Error | 50 pF model | 50 pF transistors | Error | Worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical   | 4.14 us | 4.00 us | 3.4 % | 4.04 us | 3.83 us | 5.5 % | 4.13 us | 3.95 us | 4.7 % | 5.5 % |
+| slow_cold | 3.97 us | 3.69 us | 7.5 % | 3.89 us | 3.59 us | 8.4 % | 3.77 us | 3.76 us | 0.3 % | 8.4 % |
+| slow_hot  | 5.94 us | 5.68 us | 4.6 % | 5.78 us | 5.36 us | 7.8 % | 5.47 us | 5.22 us | 4.8 % | 7.8 % |
+| fast_hot  | 4.63 us | 4.48 us | 3.4 % | 4.45 us | 4.28 us | 3.9 % | 4.75 us | 4.54 us | 4.7 % | 4.7 % |
+
+The 5 % aim is met at fast_hot and missed at 20 pF at the other corners, and at 5 pF at slow_cold. The model settles late there. The transistors' output share ends sharply about 0.7 us after the slew, while the model's rise line keeps a small share for longer, which slows the final approach. In an experiment with the model of attempt 5 that left out the share below 5 % of i1b, the errors at typical fell to 0.6, 0.7 and 4.5 %, but the forced sweep gives no such threshold (the share is 8.8 times the line current at small line currents), so it was not kept.
+
+## 22. The model fault was not caught
+
+The planted fault model_without_boost moved the model's settling time at 20 pF by 7.2 %, inside the 15 % of model_agreement. The transistors' ring after the slew cost about as much as the unboosted model's slower slew at 20 pF. Fix: the row takes the worst of 5, 20 and 50 pF. With the model of section 21 the fault gives 13.1, 7.4 and 33.3 % at typical (4.53, 4.11 and 5.26 us against 4.00, 3.83 and 3.95 us), so model_agreement reads 33.3 % and fails (`signoff sim` of the model bench at typical in a copy of the tracked files with the patch applied and `make layout model`).
+
+## 23. No circuit fault moved a figure of the model
+
+The circuit faults failed transistor rows only. The model bench now prints the phase margin of the fitted model's own loop at 50 pF (pm_model_50p_deg), from an .ac of the compiled model with the fitted card, and the row model_margin holds it to at least 55 deg at every corner. The fault one_cc_unit (one C_c unit left out of the layout and the schematic) is planted a second time against this row. The table below gives the model's margin at 50 pF on the good circuit (the run of the table of section 21) and with the fault (`signoff sim` of the model bench at the four corners in a copy of the tracked files with the patch applied and `make layout model`).
+
+| Corner | Good circuit | one_cc_unit | Fitted C_c, good and faulted |
+|---|---|---|---|
+| typical   | 65.6 deg | 53.7 deg | 6.52 and 3.26 pF |
+| slow_cold | 68.4 deg | 57.3 deg | 7.14 and 3.56 pF |
+| slow_hot  | 67.3 deg | 55.1 deg | 7.17 and 3.58 pF |
+| fast_hot  | 64.3 deg | 52.3 deg | 5.87 and 2.93 pF |
+
+The fault fails model_margin at typical and fast_hot. The fit reads the halved C_c from the forced run's admittance and matches the transistors' unity-gain frequency and margin at 20 pF through gm1 and the mirror's lag, so the model's own margin at 50 pF falls with the circuit's.
