@@ -29,7 +29,7 @@ The plan of the tap was reviewed before design work by working concrete cases th
      - Open-loop sweep or a node below the range moves a side's current into its sense fingers and the boost climbs without bound
      - High
      - Limiter of three tail units in series with the boost caps it at 3 I_B; the boost bench holds out1; the boost gate lines are pulled to vdd in power-down
-     - boost bench (boost_k, boost_doubles); bad_input bench (tail_ua with the selected node at 0 V)
+     - boost bench (boost_k, boost_doubles, and the own row boost_ceiling, which holds tail_ratio to at most 4 and fails under the planted fault limiter_on_vss). The bad_input bench's tail_ua with the selected node at 0 V does not test the limiter, because the loop stays closed there and no boost flows (finding 18)
    * - Phase margin below 55 degrees at fast_hot with 50 pF
      - g_m down by a quarter at 125 C, C_c and R_iso at bcs, a large driver on out1 and a standing boost leave about 51 degrees
      - High
@@ -63,8 +63,8 @@ The plan of the tap was reviewed before design work by working concrete cases th
    * - Switch leakage budget rested on an estimate
      - A 0.3/1 um lv NMOS leaks 0.90 nA at fast_hot, and a node at 0 V leaks about 15 times more
      - Low
-     - Mux NMOS of 0.15/4 um (0.55 nA off at fast_hot)
-     - leakage bench at fast_hot with the deselected nodes at both ends of the range; bad_input bench (leak_bad_na with a deselected node at 0 V, a listed miss)
+     - Mux NMOS of 0.15/4 um (0.55 nA off at fast_hot), replaced after finding 22 by a thick-oxide NMOS beside a stack of four 0.15/10 um lv NMOS and a 0.3/1 um PMOS
+     - leakage bench at fast_hot with the deselected nodes at both ends of the range; bad_input bench (leak_bad_na with a deselected node at 0 V and at vdd)
 
 2. Findings of the first circuit
 --------------------------------
@@ -141,8 +141,8 @@ The model, the control's testbench and its flow were added with the last parts o
      - What it guards
      - Planted case
    * - model bench, model_agreement
-     - The model's settling time against the extracted core's for the same step at typical and 20 pF, with every parameter fitted from block runs at the same corner; 5 and 50 pF are compared too
-     - fault model_without_boost, which drops the boost from the model. It moves the 20 pF figure by only 7.2 % and is a listed miss (design failures note, section 13)
+     - The model's settling time against the extracted core's for the same step at typical, the worst of 5, 20 and 50 pF, with every parameter fitted from block runs at the same corner
+     - fault model_without_boost, which drops the boost from the model (33.3 % at 50 pF, caught; design failures note, section 22)
    * - ctrl_bench (ctrl_bench row)
      - The control against a reference model on every cycle of 20000-cycle random runs at two seeds, on the RTL and on the gate netlist with the kit's cell models: at most one channel closed, break-before-make, power-down and wake-up order, the reset state
      - fault no_break_cycle, which closes the new channel on the edge that opens the old one
@@ -152,3 +152,62 @@ The model, the control's testbench and its flow were added with the last parts o
    * - ctrl_flow (ctrl_derate, ctrl_setup_*, ctrl_hold_*, ctrl_routed)
      - Setup and hold slack of the placed and routed control at the kit's slow and fast Liberty with a 5 % derate, and a route without violations
      - none
+   * - model bench, model_margin (own row)
+     - The phase margin of the fitted model's own loop with 50 pF at the pad, from an .ac of the compiled model alone, at least 55 deg at every corner. A circuit fault that moves it shows that the model's parameters come from the circuit
+     - fault one_cc_unit_model, the one_cc_unit patch planted against this row. The fit reads the halved C_c from the circuit (6.52 to 3.26 pF at typical), and the model's margin falls to 52.3 deg at fast_hot
+   * - boost bench, boost_ceiling (own row)
+     - The tail at most 4 times its rest current at every corner, the rest current and the 3 I_B that the limiter allows
+     - fault limiter_on_vss, whose limiter gates sit on vss (tail_ratio 7.4 to 19.7)
+   * - bad_input bench, bad_input_leak (own row)
+     - A deselected node at 0 V or at vdd draws at most 2 nA at fast_hot
+     - fault first_switch, which gives channel 1 the first circuit's single 0.15/4 um NMOS (7.79 nA)
+
+5. Review of the drawn core and the model
+-----------------------------------------
+
+The tap with its drawn core, the model, the control's testbench and flow and the datasheet was reviewed by reading its netlists, benches, layout and run folders, and by runs outside CI on the extracted core. The table below lists each finding with its case, severity, the fix taken and the test or run that covers it. Figures named "CI run" come from the CI run of `.ci/run` on a clean clone of commit c4098a3 (Run record, section 10), extracted core unless a schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16. The wake-up row is measured at one input level and one load
+     - Waking to a node at 0.1 V, the pad first climbs towards V_GS6, because C_c holds no charge in power-down (170 mV at typical with 5 pF). The bench woke only to the top of the range with 20 pF, where the glitch reads 0 mV
+     - Medium
+     - The wakeup bench wakes to 0.1 V and to VDD - 0.65 V with 5, 20 and 50 pF at every corner and gives the worst of the six cases to the wakeup row, with the glitch of each case printed. No change removed the glitch at no cost. A 1 pF kick capacitor from pd_n to out1 halved it at typical but left 150 mV at slow_cold and cost 2.3 deg of margin, and holding out1 near V_GS6 would make the pad sink microamps in power-down (design failures note, section 19). The documents state the true worst
+     - wakeup row over the six cases (CI run: 5.80 us worst, fast_hot, top of the range, 50 pF); glitch worst 256 mV (slow_cold, 0.1 V, 5 pF), printed for each case
+   * - 17. The wake-up bench cannot run at slow_cold with a 0.1 V node and 5 pF
+     - The run stopped with 'timestep too small' on ibias at the edge that closes the channel
+     - Medium
+     - The whole-circuit benches carry 1 pF on the ibias pin for the host mirror's drain and its wire. The stop did not recur on the present circuit with or without the capacitor (wake-up 3.39 us, glitch 257 mV without it), so the capacitor stands as a realistic load and not as a cure
+     - wakeup row at slow_cold over the six cases (CI run: every case ran, 5.60 us worst)
+   * - 18. No row bounds the boost from above
+     - With the limiter's gates on vss the tail runs to 18.8 I_B at typical and every row still passes, because bad_input keeps the loop closed and no boost flows there
+     - Medium
+     - Own row boost_ceiling holds boost.tail_ratio to at most 4 at every corner, with the planted fault limiter_on_vss. The claims that bad_input covers the runaway are withdrawn
+     - boost_ceiling (CI run: 3.13 to 3.50), fault limiter_on_vss (7.36 to 19.7, caught at every corner)
+   * - 19. The pad sinks 0.4 uA in power-down at fast_hot
+     - The off driver xm6 (10/0.4 um, V_GS = 0) carries 404 nA with the pad at 0.67 V
+     - Low
+     - The powerdown bench prints the pad current at 0.1 V and at VDD - 0.65 V at every corner, and the datasheet states it. A 20/0.13 um foot switch under xm6 cut it to 31 nA in schematic runs at no visible cost, but it changes the drawn output stage and was not taken in this release (design failures note, section 20)
+     - stated row powerdown_pad (CI run: 404 nA at fast_hot, 25 nA at slow_hot, 2.4 nA at typical)
+   * - 20. The model row compares one load, and the model misses at 50 pF
+     - The model ended the slew 0.3 us late at 50 pF (16.9 % at typical, 20.4 % at fast_hot), and the fault that drops the boost moved the 20 pF figure by only 7.2 %
+     - Medium
+     - The boost lines hold their diodes' overdrive with a sensed-difference lag, fitted with the output share (design failures note, section 21), and the model bench gives the worst of 5, 20 and 50 pF to model_agreement
+     - model_agreement (CI run: 5.5 % at typical, worst at 20 pF); fault model_without_boost (33.3 %, caught); every corner and load recorded against the 5 % aim (Run record, section 10)
+   * - 21. No circuit fault moves a figure of the model
+     - The circuit faults failed transistor rows only
+     - Medium
+     - Own row model_margin on the fitted model's own phase margin at 50 pF, and the one_cc_unit patch planted a second time against it as one_cc_unit_model. It shows that the fit takes C_c from the circuit, since the model's margin falls with the circuit's
+     - model_margin (CI run: 64.3 to 68.4 deg); fault one_cc_unit_model (52.3 deg at fast_hot, 53.7 deg at typical, caught)
+   * - 22. A deselected node at either rail is not isolated
+     - A node at 0 V drew 7.7 nA through the off NMOS (V_GS = 0), and one at vdd 3.2 nA through the short off PMOS (V_SG = 0), at fast_hot
+     - Medium
+     - Each channel is a thick-oxide NMOS of 0.5/0.45 um beside four 0.15/10 um lv NMOS in series and a 0.3/1 um lv PMOS, with its inverter. The mechanism at each rail was found with single devices first (design failures note, sections 16 to 18). The on-resistance is at most 1.69 MOhm (slow_cold, top of the range)
+     - bad_input_leak at 0 V and at vdd (CI run: 1.03 nA at fast_hot); leakage 0.11 nA; route, settle and dc_error rows kept; fault first_switch (7.79 nA, caught)

@@ -723,9 +723,9 @@ The wakeup bench releases reset with pd asserted, then clears pd at 3 us and clo
 
 {table(header, lines)}
 
-Waking to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back. In power-down out1 is held at vss and the pad load pulls out to vss, so C_c holds no charge, and out1 follows out up until the driver turns on. The worst glitch is {worst:.0f} mV at {worst_corner}. A node that must not see this excursion should be selected only after the pad has settled.
+Waking to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back. In power-down out1 is held at vss and the pad load pulls out to vss, so C_c holds no charge, and out1 follows out up until the driver turns on. The worst glitch is {worst:.0f} mV at {worst_corner}. The excursion appears at the pad only, never at the node, so a tester must read the pad no earlier than the wake-up time after pd is released.
 
-In power-down every channel is open and the output stage is off. The powerdown bench holds the pad of the powered-down tap at 0.1 V and at VDD - 0.65 V. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The off driver carries it, so it grows with temperature and with a fast process, to {pad_worst:.0f} nA at {pad_corner}.
+In power-down every channel is open and the output stage is off. The powerdown bench holds the pad of the powered-down tap at 0.1 V and at VDD - 0.65 V. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The off driver carries it, so it grows with temperature and with a fast process, to {pad_worst:.0f} nA at {pad_corner}. At slow_cold the operating point of the powered-down tap converges only through ngspice's transient fallback, because its nodes hang on femtoampere leakage at -40 C, so the figures there are estimates.
 
 {table(["Corner", "Pad at 0.1 V", "Pad at VDD - 0.65 V"], sunk)}"""
 
@@ -944,7 +944,7 @@ The model bench fits the behavioural model at each corner from block runs of the
 
 The model_agreement row holds the largest error of the three loads to {limit_text(row)}, which contains the 20 pF case and is stricter. The model is {error:.1f} % off at {where}, so the row is {"met" if met else "not met"}. The other corners are recorded here against an aim of {MODEL_AIM_PCT} %, and no row judges them.
 
-{margin_text(rows)}
+{margin_text(config_entries("spec"))}
 
 The plot below gives the step at 20 pF at typical{"" if worst == TYPICAL else f" and at {worst}, where the transistors settle slowest ({worst_value:.2f} us)"}, transistors and model together. The lower panels show the distance from the final value, with the 1 mV band shaded.
 
@@ -1245,7 +1245,7 @@ The model bench simulates the settle bench's deck on the transistors at each cor
 
 ### 5.2 Loop, wake-up and routing
 
-The table below gives the figures of the loop, of the wake-up from power-down and of the routing of each channel, and those of a selected node below the input range.
+The table below gives the figures of the loop, of the wake-up from power-down, of the pad in power-down, of the routing of each channel and its closed switch, and those of a selected node below the input range.
 
 {signal_table(rows)}
 

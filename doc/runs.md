@@ -1,6 +1,6 @@
 # Run record
 
-Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the present circuit, whose output stage shares the boost of the rising side and whose core is drawn. Each of their figures names its run and whether it comes from the schematic, the extracted core or the model.
+Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the circuit whose output stage shares the boost of the rising side and whose core is drawn, with the first mux and model. Section 10 records the release, with the mux that holds a deselected node at either rail, the model fitted at every load, and the wake-up over the range and the load. Each figure names its run and whether it comes from the schematic, the extracted core or the model.
 
 ## 1. Operating point
 
@@ -213,7 +213,7 @@ The table below gives the wake-up time to 1 mV at the pad, the pad's overshoot p
 | slow_hot | 5.20 | 0.0 | 0.82 |
 | fast_hot | 5.30 | 0.0 | 0.66 |
 
-On leaving power-down the pad passes its final value by 41 mV at slow_cold and by less than 0.1 mV elsewhere, against 0.17 to 0.31 V for the first circuit. No row judges the glitch.
+On leaving power-down the pad passes its final value by 41 mV at slow_cold and by less than 0.1 mV elsewhere, against 0.17 to 0.31 V for the first circuit. No row judges the glitch. This bench woke only to the top of the range with 20 pF. Section 10.1 gives the release's six cases, in which the glitch reaches 256 mV.
 
 ### 7.6 Run times
 
@@ -267,4 +267,105 @@ The model bench fits every parameter of the Verilog-A model to block runs of the
 
 The row holds at typical with 20 pF. The 5 % aim is met at 5 and 20 pF at every corner but slow_hot, where 20 pF gives 5.2 %, and missed at 50 pF, where the end of the slew and the ring after it differ from the transistors' (design failures note, section 13). The model settles late there at three corners and early at slow_cold. The fit matches the transistors' unity-gain frequency and phase margin at 20 pF exactly through gm1 and the mirror's delay tm (35.7 to 57.4 ns over the corners). The first-stage fit leaves 0.9 % (typical) to 5.8 % (fast_hot) of the largest current as rms residue, and the lag fit 2.2 to 3.4 %. Each corner takes 6 to 8 minutes on one thread, of which the three transistor steps take about 85 %.
 
-The planted fault model_without_boost gives 7.2 % at typical and 20 pF (4.11 against 3.83 us), 13.0 % at 5 pF and 32.6 % at 50 pF (the patched model against the transistor steps of the typical run, outside signoff, not kept). It is a listed miss.
+The planted fault model_without_boost gives 7.2 % at typical and 20 pF (4.11 against 3.83 us), 13.0 % at 5 pF and 32.6 % at 50 pF (the patched model against the transistor steps of the typical run, outside signoff, not kept). It was a listed miss here, and is caught by the release's model (section 10.6).
+
+## 10. Release
+
+Every figure in this section comes from the CI run of `.ci/run` on a clean clone of commit c4098a3 with an empty HOME, on 8 cores, unless another run is named. That run builds the control netlist, the core's GDS and the model, runs pytest (202 passed), then `signoff run` on signoff/lyntap_core.toml (SIGNOFF PASS) and on signoff/lyntap.toml (SIGNOFF PASS, every row met and all 7 planted faults caught, signoff/pending empty). `make test` took 1666 s. Every bench that instantiates lyntap_core simulated its extraction (wiring capacitance only), with the control, mux, bias and isolation resistor on their schematics.
+
+### 10.1 Wake-up over the range and the load
+
+The wakeup bench wakes the tap six times at each corner, to a node at 0.1 V (low) and at VDD - 0.65 V (high), each with 5, 20 and 50 pF at the pad. The table below gives the wake-up time to 1 mV in us and the glitch in mV, extracted core. The wakeup row judges the largest wake-up time of the six.
+
+| Corner | low 5 pF | low 20 pF | low 50 pF | high 5 pF | high 20 pF | high 50 pF | wake_us | glitch_mv | bias_start_us |
+|---|---|---|---|---|---|---|---|---|---|
+| typical   | 3.22 / 166.6 | 2.17 / 145.0 | 4.18 / 106.7 | 4.30 / 0.0 | 4.18 / 0.0 | 5.10 / 43.3 | 5.10 | 166.6 | 0.81 |
+| slow_cold | 3.38 / 256.2 | 2.57 / 215.2 | 4.30 / 150.6 | 3.45 / 9.5 | 3.33 / 53.3 | 5.60 / 110.5 | 5.60 | 256.2 | 1.00 |
+| slow_hot  | 4.32 / 138.5 | 3.97 / 126.3 | 5.20 / 101.9 | 5.42 / 0.0 | 5.17 / 0.0 | 5.44 / 24.2 | 5.44 | 138.5 | 0.99 |
+| fast_hot  | 3.20 / 50.0 | 2.86 / 52.8 | 4.36 / 44.8 | 5.44 / 0.0 | 5.29 / 0.0 | 5.80 / 0.5 | 5.80 | 52.8 | 0.78 |
+
+The wake-up time is at most 5.80 us against 30 us. Waking to 0.1 V the pad first climbs towards V_GS6, by up to 256 mV at slow_cold with 5 pF. Waking to the top of the range with 50 pF it overshoots by up to 110 mV at slow_cold. The ibias pin carries 1 pF in every whole-circuit bench, which adds about 0.1 us to the bias start-up at typical (0.70 to 0.81 us).
+
+### 10.2 Power-down
+
+The powerdown bench holds the pad of the powered-down tap at 0.1 V and at VDD - 0.65 V. The table below gives the current that the tap sinks from the pad, in nA.
+
+| Corner | Pad at 0.1 V | Pad at VDD - 0.65 V |
+|---|---|---|
+| typical   | 1.27 | 2.41 |
+| slow_cold | 0.035 | 0.037 |
+| slow_hot  | 12.7 | 25.3 |
+| fast_hot  | 190.5 | 403.8 |
+
+At slow_cold the operating point converged only through ngspice's transient fallback, because the powered-down nodes hang on femtoampere leakage at -40 C (as in Design failures, section 6), so the figures there are estimates. The off driver carries the current at the other corners.
+
+### 10.3 Switches
+
+The bad_input bench holds a deselected node at 0 V and at vdd with the selected node at the top of the range, and at vdd once more with the selected node at the bottom. The switch bench measures a closed switch at three levels of the range. The table below gives both, schematic of the mux.
+
+| Corner | Node at 0 V | Node at vdd | Node at vdd, bottom selected | R_on at 0.1 V | R_on at 0.3 V | R_on at VDD - 0.65 V |
+|---|---|---|---|---|---|---|
+| typical   | 0.0064 nA | 0.0009 nA | 0.0011 nA | 12.0 kOhm | 26.5 kOhm | 236 kOhm |
+| slow_cold | 0.00004 nA | 0.00002 nA | 0.00002 nA | 17.5 kOhm | 280 kOhm | 1692 kOhm |
+| slow_hot  | 0.067 nA | 0.019 nA | 0.021 nA | 27.3 kOhm | 98.5 kOhm | 519 kOhm |
+| fast_hot  | 1.03 nA | 0.34 nA | 0.41 nA | 11.3 kOhm | 17.3 kOhm | 70.1 kOhm |
+
+bad_input_leak reads 1.03 nA at fast_hot against 2 nA, and the leakage row with the nodes inside the range 0.11 nA (0.56 nA with the first switch). The route bench routes 4 channels at every corner with a worst error of 2.82 mV (fast_hot). With the selected node at 0 V the tail stays at 1.005 to 1.036 uA.
+
+### 10.4 Tail boost
+
+The boost bench gives k of 0.768 to 0.782 and a largest tail of 3.13 (slow_hot) to 3.50 (typical) times its rest value, inside both boost_doubles (at least 2) and boost_ceiling (at most 4). The doubling difference runs from 57.0 mV (slow_cold) to 90.6 mV (slow_hot).
+
+### 10.5 Step, loop and model
+
+The settle bench gives 3.83 us at typical and 5.36 us at slow_hot with 20 pF, 5.68 us at worst (slow_hot, 5 pF), and an overshoot of at most 8.3 mV (typical, 50 pF). The worst phase margin over the input range is 64.8 deg (fast_hot, 50 pF), and 52.2 deg with the tail held at 4 I_B at typical and 50 pF.
+
+The model bench fits the model at each corner from block runs of the extracted core and settles model and transistors at each load. The table below gives the model's settling error against the transistors in percent, and the fitted model's own phase margin at 50 pF. model_agreement takes the worst of the three loads at typical.
+
+| Corner | 5 pF | 20 pF | 50 pF | Worst | Model margin, 50 pF |
+|---|---|---|---|---|---|
+| typical   | 3.4 | 5.5 | 4.7 | 5.5 | 65.6 deg |
+| slow_cold | 7.5 | 8.4 | 0.3 | 8.4 | 68.4 deg |
+| slow_hot  | 4.6 | 7.8 | 4.8 | 7.8 | 67.3 deg |
+| fast_hot  | 3.4 | 3.9 | 4.7 | 4.7 | 64.3 deg |
+
+The row holds with 5.5 % against 15 %. The 5 % aim is met at 8 of 12 points and missed at 20 pF at typical, slow_cold and slow_hot and at 5 pF at slow_cold, where the model settles 0.2 to 0.4 us late (Design failures, section 21).
+
+### 10.6 Planted faults
+
+Each fault is planted in a copy of the project by signoff and must fail its row. The table below gives the figure that each fault moved.
+
+| Fault | Row | Figure with the fault | Limit |
+|---|---|---|---|
+| one_cc_unit | phase_margin | 52.8 deg at fast_hot, 50 pF | at least 55 deg |
+| one_cc_unit_model | model_margin | 52.3 deg at fast_hot, 53.7 deg at typical | at least 55 deg |
+| boost_ratio_doubled | boost_k | 1.21 to 1.26 | 0.5 to 1 |
+| limiter_on_vss | boost_ceiling | 7.36 to 19.7 | at most 4 |
+| first_switch | bad_input_leak | 7.79 nA at fast_hot | at most 2 nA |
+| model_without_boost | model_agreement | 33.3 % at typical | at most 15 % |
+| no_break_cycle | ctrl_bench | 18394 failures | 0 |
+| no_substrate_ties (core) | drc | 8 LU.b markers | none |
+
+### 10.7 Run times
+
+The table below gives each bench's CPU time in the CI run of signoff/lyntap.toml, from the times of the files in its run folders (every run uses one thread).
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| settle     |  16 | 1351 s |  88.9 s |
+| model      |   4 | 1077 s | 276.1 s |
+| wakeup     |   4 |  439 s | 112.6 s |
+| route      |   4 |  402 s | 102.2 s |
+| quiescent  |   1 |  149 s | 148.6 s |
+| dc_error   | 100 |  107 s |   1.2 s |
+| stability  |  12 |   51 s |   4.6 s |
+| ctrl_flow  |   1 |   46 s |  45.9 s |
+| offset     |  50 |   30 s |   0.9 s |
+| powerdown  |   4 |    7 s |   3.7 s |
+| bad_input  |   4 |    6 s |   1.5 s |
+| ctrl_bench |   1 |    3 s |   3.3 s |
+| boost      |   4 |    3 s |   0.7 s |
+| switch     |   4 |    1 s |   0.3 s |
+| leakage    |   1 |    1 s |   0.9 s |
+
+The spec check took 595 s of wall time and the faults 1044 s. The faults are set by one_cc_unit_model, whose model bench ran 520 s a corner on the faulted circuit (265 s at slow_cold), against 261 s for model_without_boost at typical and under a minute for every other fault.
