@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import model_fit  # noqa: E402
 from measure.margin import phase_margin  # noqa: E402
-from measure.settle import settling_time  # noqa: E402
+from measure.settle import largest, settling_time  # noqa: E402
 from measure.table import MeasureError, read  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -226,13 +226,6 @@ def agreement(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def worst(errors):
-    """(load, error) of the largest error in a dict of load to error."""
-    if not errors:
-        raise BenchError("no settling error to judge")
-    return max(errors.items(), key=lambda item: item[1])
-
-
 def model_folder(folder, name, p):
     path = folder / f"model_{name}"
     path.mkdir(parents=True, exist_ok=True)
@@ -294,7 +287,7 @@ def main():
         print(f"settle_model_{name}_us = {model * 1e6:.6g}")
         print(f"settle_transistors_{name}_us = {transistors * 1e6:.6g}")
         print(f"settle_error_{name}_pct = {errors[name]:.6g}")
-    print(f"settle_error_pct = {worst(errors)[1]:.6g}")
+    print(f"settle_error_pct = {largest(errors)[1]:.6g}")
     return 0
 
 

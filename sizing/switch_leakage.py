@@ -14,6 +14,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path.insert(0, str(ROOT))
+
+from measure.settle import largest  # noqa: E402
 
 CORNERS = {
     "typical":   ("tt", 27, 1.2),
@@ -89,14 +92,6 @@ def swing(current, current_beyond, step):
     if current <= 0 or current_beyond <= 0 or current_beyond >= current:
         raise SweepError("the current must fall as the gate goes further off")
     return step / math.log10(current / current_beyond)
-
-
-def worst(figures):
-    """Key and value of the largest figure."""
-    if not figures:
-        raise SweepError("no figures to compare")
-    key = max(figures, key=lambda name: figures[name])
-    return key, figures[key]
 
 
 # ============================================================================
@@ -387,7 +382,7 @@ def main(argv=None):
     print(f"{'switch':<10} {'0 V':>7} {'vdd top':>8} {'vdd bot':>8} {'0.1 V':>7} {'top':>7}"
           f" {'worst on, kOhm':>24} {'bus error at 0.1 V, mV':>23}")
     for key, row in switches.items():
-        (corner, level), value = worst(row["on"])
+        (corner, level), value = largest(row["on"])
         print(f"{key:<10} {row['zero'] * 1e9:7.3f} {row['vdd_top'] * 1e9:8.3f} {row['vdd_bottom'] * 1e9:8.3f}"
               f" {row['range_low'] * 1e9:7.3f} {row['range_high'] * 1e9:7.3f}"
               f" {value / 1e3:7.0f} ({corner}, {level:>6})  {row['error'] * 1e3:22.3f}")

@@ -393,15 +393,6 @@ def test_printed_reads_the_last_value():
         model_bench.printed("other = 1\n", "cin")
 
 
-def test_worst_takes_the_largest_error_in_either_order():
-    assert model_bench.worst({"5p": 2.0, "20p": 7.5, "50p": 3.0}) == ("20p", 7.5)
-    assert model_bench.worst({"50p": 3.0, "20p": 7.5, "5p": 2.0}) == ("20p", 7.5)
-    assert model_bench.worst({"5p": 9.0, "50p": 1.0}) == ("5p", 9.0)
-    assert model_bench.worst({"50p": 1.0, "5p": 9.0}) == ("5p", 9.0)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.worst({})
-
-
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
 

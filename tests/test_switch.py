@@ -71,14 +71,6 @@ def test_swing_with_swapped_currents_fails():
         sweep.swing(1e-10, 1e-9, 0.1)
 
 
-def test_worst_in_both_orders():
-    assert sweep.worst({"slow_cold": 1.7e6, "typical": 0.2e6}) == ("slow_cold", 1.7e6)
-    assert sweep.worst({"typical": 0.2e6, "slow_cold": 1.7e6}) == ("slow_cold", 1.7e6)
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(sweep.SweepError):
-        sweep.worst({})
 
 
 # ============================================================================
