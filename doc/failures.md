@@ -93,7 +93,7 @@ Fix: the fit may take 5000 evaluations and still fails if it does not converge. 
 
 ## 15. Layout builds side by side
 
-In a CI run on a clean clone of commit 474ae3f, the model_without_boost fault was not simulated: its copy's `make layout model` stopped with 'No such file or directory: /tmp/via_stack_code_pre.py' from the kit's PCell library. The library preprocesses its via_stack module into a file of fixed name in the temporary folder and deletes it after loading, and sign-off builds the fault copies side by side, so one build deleted the other's file. Four builds at once, three times over, failed 2 of 12 times on that commit.
+In a CI run on a clean clone of commit 474ae3f, the model_without_boost fault was not simulated: its copy's `make layout model` stopped with 'No such file or directory' for via_stack_code_pre.py in the temporary folder, from the kit's PCell library. The library preprocesses its via_stack module into a file of fixed name in the temporary folder and deletes it after loading, and sign-off builds the fault copies side by side, so one build deleted the other's file. Four builds at once, three times over, failed 2 of 12 times on that commit.
 
 Fix: the layout script gives each process a temporary folder of its own before it loads the kit's library, and removes it on exit. Five rounds of four builds at once then all passed, and each gave the same geometry as before.
 
