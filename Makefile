@@ -39,12 +39,18 @@ model: build/model/lyntap.osdi
 # ============================================================================
 # Layout
 # ============================================================================
-# The core's GDS is built, never committed. The kit's PCells need the klayout
-# module, which the Python named by PYTHON_EXE carries.
+# Each drawn block has one script, layout/CELL.py, and its GDS is built,
+# never committed. The kit's PCells need the klayout module, which the Python
+# named by PYTHON_EXE carries.
+
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/lyntap_*.py))
 
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set PYTHON_EXE to a Python with the klayout and gdstk modules" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/lyntap_core.py build/gds/lyntap_core.gds
+	@for cell in $(DRAWN); do \
+		echo "$(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
+		$(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lyntap_core.gds doc/lyntap_core.png
@@ -63,7 +69,7 @@ sizing: gmid
 # Simulation and sign-off
 # ============================================================================
 
-sim: layout
+sim: layout model
 	$(SIGNOFF) sim $(CONFIG) route settle wakeup quiescent stability boost offset --corner typical -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
