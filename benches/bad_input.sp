@@ -32,7 +32,7 @@ xmux    in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus   vdd 0  lyntap_mux
 xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
 xinput  bus   out   out1  rise  vbp   pd_n  vdd 0                  lyntap_input
 xoutput out1  rise  out   vbp   pd_ana vdd  0                      lyntap_output
-xiso    out   pad   0                                              lyntap_iso
+xiso    out   pad   vdd 0 lyntap_iso
 rpad    pad   0     1meg
 
 * node source impedance

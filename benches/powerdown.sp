@@ -33,7 +33,7 @@ ibias_lo  ibias_lo 0    1u
 xmux_lo   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_lo vdd 0  lyntap_mux
 xbias_lo  ibias_lo vbp_lo pd_ana pd_n_lo vdd 0                          lyntap_bias
 xcore_lo  bus_lo out_lo out_lo vbp_lo pd_ana pd_n_lo vdd 0              lyntap_core
-xiso_lo   out_lo pad_lo 0                                               lyntap_iso
+xiso_lo   out_lo pad_lo vdd 0 lyntap_iso
 vpad_lo   pad_lo 0      0.10
 
 * tap with the pad at the top of the range
@@ -41,7 +41,7 @@ ibias_hi  ibias_hi 0    1u
 xmux_hi   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_hi vdd 0  lyntap_mux
 xbias_hi  ibias_hi vbp_hi pd_ana pd_n_hi vdd 0                          lyntap_bias
 xcore_hi  bus_hi out_hi out_hi vbp_hi pd_ana pd_n_hi vdd 0              lyntap_core
-xiso_hi   out_hi pad_hi 0                                               lyntap_iso
+xiso_hi   out_hi pad_hi vdd 0 lyntap_iso
 vpad_hi   pad_hi 0      {vdd - 0.65}
 
 * rshunt gives the floating bus and the idle core nodes a DC path

@@ -21,7 +21,7 @@ vpd     pd_ana 0    0
 * buffer
 xbias   ibias vbp   pd_ana pd_n vdd 0                lyntap_bias
 xcore   inp   inn   out   vbp   pd_ana pd_n vdd 0    lyntap_core
-xiso    out   pad   0                                lyntap_iso
+xiso    out   pad   vdd 0 lyntap_iso
 
 * input level: 0.1 V, 0.3 V or the top of the range
 .param level=2

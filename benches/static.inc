@@ -21,7 +21,7 @@ vch3    ch3   0     0
 xmux    in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus   vdd 0  lyntap_mux
 xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
 xcore   bus   out   out   vbp   pd_ana pd_n vdd 0                  lyntap_core
-xiso    out   pad   0                                              lyntap_iso
+xiso    out   pad   vdd 0 lyntap_iso
 rpad    pad   0     1meg
 
 * node source impedance

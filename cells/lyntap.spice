@@ -16,5 +16,5 @@ xbias   ibias vbp   pd_ana pd_n vdd   vss                                 lyntap
 * The unity-gain wire is made here, as the second out on xcore (its inn),
 * so that the stability bench can break the loop with the same blocks.
 xcore   bus   out   out   vbp   pd_ana pd_n vdd vss                       lyntap_core
-xiso    out   pad   vss                                                   lyntap_iso
+xiso    out   pad   vdd vss                                                   lyntap_iso
 .ends lyntap

@@ -20,7 +20,7 @@ vnode   node  0     0.2
 xmux    node  node  node  node  ch0   ch1   ch2   ch3   inp   vdd 0  lyntap_mux
 xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
 xcore   inp   out   out   vbp   pd_ana pd_n vdd 0                  lyntap_core
-xiso    out   pad   0                                              lyntap_iso
+xiso    out   pad   vdd 0 lyntap_iso
 rpad    pad   0     1meg
 vin     inp   0     dc {level} ac 1
 

@@ -13,7 +13,7 @@ vpd     pd_ana 0    0
 * buffer
 xbias   ibias vbp   pd_ana pd_n vdd 0                lyntap_bias
 xcore   inp   out   out   vbp   pd_ana pd_n vdd 0    lyntap_core
-xiso    out   pad   0                                lyntap_iso
+xiso    out   pad   vdd 0 lyntap_iso
 vin     inp   0     pwl(0 0.1 1u 0.1 1.01u 0.4 11u 0.4 11.01u 0.1)
 cpad    pad   0     {cload}
 rpad    pad   0     1meg
