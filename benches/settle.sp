@@ -1,14 +1,16 @@
 * settle.sp  0.1 to 0.4 V step through the mux to the pad
 * ----------------------------------------------------------------------------
 * Channel 0 is selected with one burst of clk, the clock stops, and the node
-* steps at 20 us with 10 ns edges behind its 10 kOhm source.
+* steps at 14 us with 10 ns edges behind its 10 kOhm source. The tap is
+* awake by about 8 us at every corner, and the run ends 8 us after the
+* slowest settling.
 
 .param vdd=1.2 cload=20p
 .param v1=0.20 v2=0.30 v3={vdd-0.65}
 .include tap.inc
 
 * node levels
-vsrc0   src0  0     pwl(0 0.1 20u 0.1 20.01u 0.4)
+vsrc0   src0  0     pwl(0 0.1 14u 0.1 14.01u 0.4)
 vsrc1   src1  0     {v1}
 vsrc2   src2  0     {v2}
 vsrc3   src3  0     {v3}
@@ -28,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pad)
-tran 2n 40u
+tran 10n 30u
 wrdata settle.txt v(pad)
 .endc
 .end

@@ -3,11 +3,13 @@
 # model_bench.py  block runs, model fit and settling comparison
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +26,7 @@ LEVEL = 0.4
 LOADS = {"5p": 5e-12, "20p": 20e-12, "50p": 50e-12}
 FIT_LOAD = "20p"
 MARGIN_LOAD = "50p"
-STEP_START = 20e-6
+STEP_START = 14e-6
 BAND = 1e-3
 SETTLED_FOR = 2e-6
 STEP_EDGES = (1e-6, 11e-6)
@@ -35,6 +37,11 @@ MODEL_PARAMETERS = ("ron", "cbus", "vos", "i1b", "vlin", "k", "xdz", "i1lim", "g
 
 class BenchError(Exception):
     pass
+
+
+def side_by_side():
+    """How many simulations run at once: half the cores, at most four."""
+    return max(1, min(4, (os.cpu_count() or 1) // 2))
 
 
 # ============================================================================
@@ -130,7 +137,7 @@ def printed(output, name):
 # Block runs and fit
 # ============================================================================
 
-def fit(folder, header, netlist, vdd):
+def fit(folder, header, netlist, vdd, pool):
     fields = {"level": LEVEL, "vdd": vdd, "cload": LOADS[FIT_LOAD]}
 
     # closed loop, switch and input load
@@ -144,10 +151,17 @@ def fit(folder, header, netlist, vdd):
     v1q_closed = printed(output, "v1q_op")
     cbus = printed(output, "cin")
 
-    # stage currents with out1 and out held
+    # The forced, step and loop runs all take the quiescent out1 of the
+    # closed run and nothing else from each other, so they run side by side.
     fields.update(v1q=f"{v1q_closed:.6f}", out_low=f"{LEVEL - 0.05:.3f}", out_high=f"{LEVEL + 0.05:.3f}")
-    run(folder, "forced", transistor_deck("forced.sp", fields, header, netlist),
-        ["difference.txt", "driver.txt", "output.txt", "passives.txt"])
+    runs = [pool.submit(run, folder, name, transistor_deck(f"{name}.sp", fields, header, netlist), outputs)
+            for name, outputs in (("forced", ["difference.txt", "driver.txt", "output.txt", "passives.txt"]),
+                                  ("stage_step", ["stage_step.txt"]),
+                                  ("loop", ["loop.txt"]))]
+    for future in runs:
+        future.result()
+
+    # stage currents with out1 and out held
     difference = read(folder / "difference.txt", ["v-sweep", "stage1", "stage2", "v(xcore.rise)"], least_rows=100)
     drive = read(folder / "driver.txt", ["v-sweep", "stage2"], least_rows=100)
     i7, v1q, vt6, isink = model_fit.driver(drive["v-sweep"], drive["stage2"])
@@ -158,7 +172,6 @@ def fit(folder, header, netlist, vdd):
 
     # rest current of the first stage from its slew before the boost builds,
     # and the output share along both steps
-    run(folder, "stage_step", transistor_deck("stage_step.sp", fields, header, netlist), ["stage_step.txt"])
     step = read(folder / "stage_step.txt", ["time", "v(inp)", "v(out)", "v(xcore.out1)", "v(xcore.rise)"], least_rows=100)
     trace = (step["time"], step["v(inp)"], step["v(out)"], step["v(xcore.out1)"])
     i1b = min(model_fit.rest_current(*trace, cc, c1, edge) for edge in STEP_EDGES)
@@ -172,7 +185,6 @@ def fit(folder, header, netlist, vdd):
     p["g1"] = gm1 * second / a0
 
     # loop gain: gm1 and the out1 node place the unity-gain frequency and margin
-    run(folder, "loop", transistor_deck("loop.sp", fields, header, netlist), ["loop.txt"])
     loop = read(folder / "loop.txt", ["frequency", "t_re", "t_im"], least_rows=50)
     margin, unity = phase_margin(loop["frequency"], loop["t_re"], loop["t_im"])
     p, model_margin, model_unity = model_fit.fit_loop(p, LOADS[FIT_LOAD], unity, margin, phase_margin)
@@ -233,14 +245,23 @@ def model_folder(folder, name, p):
     return path
 
 
-def compare(folder, header, netlist, p):
+def transistor_steps(folder, header, netlist, pool):
+    """The settle bench at each load, started at once, since it needs no fit."""
+    return {name: pool.submit(run, folder / f"transistors_{name}", "settle", settle_deck(cload, header, netlist),
+                              ["settle.txt"])
+            for name, cload in LOADS.items()}
+
+
+def compare(folder, p, transistors, pool):
+    models = {name: pool.submit(run, model_folder(folder, name, p), "model_step",
+                                fill((DECKS / "model_step.sp").read_text(), {"cload": cload}), ["settle.txt"])
+              for name, cload in LOADS.items()}
     results = {}
-    for name, cload in LOADS.items():
-        model = model_folder(folder, name, p)
-        run(model, "model_step", fill((DECKS / "model_step.sp").read_text(), {"cload": cload}), ["settle.txt"])
-        transistors = folder / f"transistors_{name}"
-        run(transistors, "settle", settle_deck(cload, header, netlist), ["settle.txt"])
-        results[name] = (settle_time(model / "settle.txt"), settle_time(transistors / "settle.txt"))
+    for name in LOADS:
+        models[name].result()
+        transistors[name].result()
+        results[name] = (settle_time(folder / f"model_{name}" / "settle.txt"),
+                         settle_time(folder / f"transistors_{name}" / "settle.txt"))
     return results
 
 
@@ -258,7 +279,12 @@ def loop_margin(table):
     return phase_margin(loop["frequency"], loop["t_re"], loop["t_im"])
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Fit the model from block runs and compare its settling.")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="fit the model and close its own loop, without the settling comparison")
+    options = parser.parse_args(arguments)
+
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -270,11 +296,19 @@ def main():
     if not folder.is_dir():
         print(f"error: run folder {folder} does not exist", file=sys.stderr)
         return 1
+    results = {}
     try:
-        p, figures = fit(folder, header, netlist, float(vdd))
-        results = compare(folder, header, netlist, p)
+        with ThreadPoolExecutor(max_workers=side_by_side()) as pool:
+            transistors = {} if options.fit_only else transistor_steps(folder, header, netlist, pool)
+            try:
+                p, figures = fit(folder, header, netlist, float(vdd), pool)
+                if not options.fit_only:
+                    results = compare(folder, p, transistors, pool)
+                figures[f"pm_model_{MARGIN_LOAD}_deg"], figures[f"fu_model_{MARGIN_LOAD}_hz"] = fitted_margin(folder, p)
+            finally:
+                for future in transistors.values():
+                    future.cancel()
         errors = {name: agreement(*pair) for name, pair in results.items()}
-        figures[f"pm_model_{MARGIN_LOAD}_deg"], figures[f"fu_model_{MARGIN_LOAD}_hz"] = fitted_margin(folder, p)
     except (BenchError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -287,7 +321,8 @@ def main():
         print(f"settle_model_{name}_us = {model * 1e6:.6g}")
         print(f"settle_transistors_{name}_us = {transistors * 1e6:.6g}")
         print(f"settle_error_{name}_pct = {errors[name]:.6g}")
-    print(f"settle_error_pct = {largest(errors)[1]:.6g}")
+    if results:
+        print(f"settle_error_pct = {largest(errors)[1]:.6g}")
     return 0
 
 

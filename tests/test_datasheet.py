@@ -222,8 +222,8 @@ def test_bad_values_csv_fails(name):
 
 def write_step(folder, tau=1e-6):
     folder.mkdir(parents=True, exist_ok=True)
-    time = np.linspace(0, 40e-6, 40001)
-    pad = 0.1 + 0.3 * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / tau))
+    time = np.linspace(0, 30e-6, 30001)
+    pad = 0.1 + 0.3 * (1 - np.exp(-np.clip(time - 14e-6, 0, None) / tau))
     rows = [" time v(pad)"] + [f" {t:.10e} {v:.10e}" for t, v in zip(time, pad)]
     (folder / "settle.txt").write_text("\n".join(rows) + "\n")
 

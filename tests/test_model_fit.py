@@ -2,6 +2,7 @@
 # test_model_fit.py  model parameters from known block responses
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -385,6 +386,14 @@ def test_agreement_in_both_orders():
         model_bench.agreement(0.0, 4e-6)
 
 
+def test_step_of_both_decks_starts_where_the_bench_measures():
+    root = Path(__file__).resolve().parents[1]
+    for deck in (root / "benches" / "settle.sp", model_bench.DECKS / "model_step.sp"):
+        edge = re.search(r"pwl\(0 0\.1 (\S+)u 0\.1", deck.read_text())
+        assert edge, deck
+        assert float(edge.group(1)) * 1e-6 == pytest.approx(model_bench.STEP_START)
+
+
 def test_printed_reads_the_last_value():
     assert model_bench.printed("cin = 1e-12\ncin = 2e-12\n", "cin") == 2e-12
     with pytest.raises(model_bench.BenchError):
@@ -414,12 +423,12 @@ def test_loop_margin_of_a_bad_table_fails(name):
 def test_bench_without_its_environment_fails(monkeypatch, tmp_path):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert model_bench.main() == 1
+    assert model_bench.main([]) == 1
 
 
 def test_fill_needs_every_field():
