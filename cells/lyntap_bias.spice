@@ -16,7 +16,4 @@ xmpull  vbp   pd_n  vdd   vdd sg13_lv_pmos w=0.5u  l=0.13u $ holds vbp at vdd in
 xminvn  pd_n  pd_ana vss  vss sg13_lv_nmos w=0.3u  l=0.13u $ minimum logic inverter, static load only
 xminvp  pd_n  pd_ana vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u $ twice the NMOS width for a symmetric switch point
 
-* wire load
-cvbp    vbp   vss   50f                                     $ estimated vbp line, about 400 um of Metal2
-
 .ends lyntap_bias
