@@ -9,8 +9,9 @@
 .param vdd=1.2 cload=20p
 .include ../cells/lyntap_iso.spice
 
-* supply and levels
-.param level=0.43 drop=0.1
+* supply and levels: 0.43 V for R_iso, then both ends of the input range and vdd
+.param which=0 drop=0.1
+.param level={which == 1 ? 0.1 : which == 2 ? vdd - 0.65 : which == 3 ? vdd : 0.43}
 vdd     vdd   0     {vdd}
 vout    out   0     dc {level}          ac 1
 vpad    pad   0     dc {level - drop}   ac 1
@@ -24,16 +25,17 @@ op
 let r_iso_kohm = 0.1 / i(vpad) / 1e3
 print r_iso_kohm
 
-* clamp leakage at both ends of the input range and at vdd
+* clamp leakage
 alterparam drop = 0
 set worst = 0
-foreach level 0.1 0.67 1.0
-  alterparam level = $level
+foreach which 1 2 3
+  alterparam which = $which
   reset
   op
   let leak_vdd_na = -1e9 * i(vdd)
   let leak_out_na = -1e9 * i(vout)
-  print leak_vdd_na leak_out_na
+  let level_v = v(out)
+  print level_v leak_vdd_na leak_out_na
   let size = abs(leak_out_na)
   if size > $worst
     set worst = "$&size"
@@ -43,7 +45,7 @@ let clamp_leak_na = $worst
 print clamp_leak_na
 
 * capacitance on out
-alterparam level = 0.43
+alterparam which = 0
 reset
 ac lin 1 1meg 1meg
 let c_out_ff = 1e15 * imag(-i(vout)) / (2 * pi * 1e6)
