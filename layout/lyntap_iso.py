@@ -23,29 +23,39 @@ NWELL   = pcells.NWELL
 # Placement
 # ============================================================================
 # Every device stands upright in one band, from the left: the substrate tie,
-# the dantenna, R_iso, the dpantenna and the n-well tie. out runs on Metal2
-# along the top and pad leaves R_iso's lower head on Metal2 to the bottom
-# edge. Each entry is the lower left corner of the device's active area (of
-# the resistor's body for R_iso), in um.
+# the lower clamp diode in a well of its own on out, R_iso, and the upper
+# clamp diode in a well on vdd. out runs on Metal2 along the top and pad
+# leaves R_iso's lower head on Metal2 to the bottom edge.
+#
+# Both diodes are dpantenna. The lower one has its p+ on vss and its well on
+# out, because the kit's dantenna model stalls an ngspice transient whenever
+# out passes 3 n V_T of reverse bias (104 mV at 125 C), a level that the
+# input range covers. Its well adds the unmodelled well-to-substrate diode in
+# parallel, in the same direction.
+#
+# Each entry is the device, its parameters, its lower left corner (of the
+# active area, or of the body for R_iso) in um, and the net of its Metal1.
 
 DIODE   = {"w": "1.26u", "l": "27.78u"}
 TIE     = {"w": "1u", "l": "27.78u"}
 RISO    = {"w": "2u", "l": "11.5u", "b": 0}
 
 PLACES = [
-    ("ptap1",     TIE,   0.3,  0.5),
-    ("dantenna",  DIODE, 1.9,  0.5),
-    ("rppd",      RISO,  4.2,  16.0),
-    ("dpantenna", DIODE, 7.7,  0.5),
-    ("ntap1",     TIE,   9.8,  0.5),
+    ("ptap1",     TIE,   0.3,   0.5,  "vss"),
+    ("dpantenna", DIODE, 2.5,   0.5,  "vss"),
+    ("ntap1",     TIE,   4.6,   0.5,  "out"),
+    ("rppd",      RISO,  7.0,   16.0, None),
+    ("dpantenna", DIODE, 10.6,  0.5,  "out"),
+    ("ntap1",     TIE,   12.7,  0.5,  "vdd"),
 ]
 
-WELL      = (7.2, 0.0, 11.1, 28.78)    # one n-well over the dpantenna and its tie
-OUT_BAR   = (1.9, 27.2, 9.0, 28.9)     # out on Metal2
-PAD_DROP  = (4.2, 0.0, 6.2, 15.92)     # pad on Metal2, R_iso's lower head to the edge
+WELLS     = [(2.0, 0.0, 5.9, 28.78), (10.1, 0.0, 14.0, 28.78)]
+OUT_BAR   = (4.6, 27.2, 11.9, 28.9)    # out on Metal2
+PAD_DROP  = (7.0, 0.0, 9.0, 15.92)     # pad on Metal2, R_iso's lower head to the edge
+VSS_LINK  = (0.38, 0.0, 3.6, 0.4)      # tie and lower diode on Metal1
 
-# Metal1 of the diodes, their own strip grown by 0.05 um on every side, so
-# that it encloses the end contacts (M1.c1)
+# Metal1 of a diode, its own strip grown by 0.05 um on every side, so that
+# it encloses the end contacts (M1.c1)
 DIODE_METAL = (0.16, 0.16, 1.10, 27.62)
 
 # ============================================================================
@@ -55,38 +65,41 @@ DIODE_METAL = (0.16, 0.16, 1.10, 27.62)
 
 def draw():
     cell = gdstk.Cell("lyntap_iso")
-    at = {}
+    heads = {}
 
-    # devices
-    for kind, params, x, y in PLACES:
+    # devices and wells
+    for kind, params, x, y, net in PLACES:
         cell.add(gdstk.Reference(pcells.device(kind, **params), (x, y)))
-        at[kind] = (x, y)
-    box(cell, NWELL, *WELL)
-    for kind in ("dantenna", "dpantenna"):
-        x, y = at[kind]
-        x0, y0, x1, y1 = DIODE_METAL
-        box(cell, METAL1, x + x0, y + y0, x + x1, y + y1)
+        if kind == "dpantenna":
+            x0, y0, x1, y1 = DIODE_METAL
+            box(cell, METAL1, x + x0, y + y0, x + x1, y + y1)
+        if kind == "rppd":
+            heads["pad"] = ((x + 0.02, y - 0.43), (x + 1.98, y - 0.13))
+            heads["out"] = ((x + 0.02, y + 11.63), (x + 1.98, y + 11.93))
+        if net == "out":
+            vias(cell, ((x + 0.21, OUT_BAR[1] + 0.1), (x + 0.79 if kind == "ntap1" else x + 1.05, y + 27.57)), VIA1)
+        if net == "vss":
+            box(cell, METAL1, x + 0.4, VSS_LINK[1], x + 0.9, y + 0.3)
+    for well in WELLS:
+        box(cell, NWELL, *well)
 
     # out: both diodes and R_iso's upper head
     box(cell, METAL2, *OUT_BAR)
-    for kind in ("dantenna", "dpantenna"):
-        x, y = at[kind]
-        vias(cell, ((x + 0.21, OUT_BAR[1] + 0.1), (x + 1.05, y + 27.57)), VIA1)
-    x, y = at["rppd"]
-    vias(cell, ((x + 0.02, y + 11.63), (x + 1.98, y + 11.93)), VIA1)
+    vias(cell, heads["out"], VIA1)
 
     # pad: R_iso's lower head
     box(cell, METAL2, *PAD_DROP)
-    vias(cell, ((x + 0.02, y - 0.43), (x + 1.98, y - 0.13)), VIA1)
+    vias(cell, heads["pad"], VIA1)
+
+    # vss: tie and lower diode
+    box(cell, METAL1, *VSS_LINK)
 
     # port labels
-    tie_x, tie_y = at["ptap1"]
-    well_x, well_y = at["ntap1"]
     labels = {
         "out": (pcells.METAL2_TEXT, ((OUT_BAR[0] + OUT_BAR[2]) / 2, OUT_BAR[3] - 0.4)),
         "pad": (pcells.METAL2_TEXT, ((PAD_DROP[0] + PAD_DROP[2]) / 2, 1.0)),
-        "vss": (pcells.METAL1_TEXT, (tie_x + 0.5, tie_y + 14.0)),
-        "vdd": (pcells.METAL1_TEXT, (well_x + 0.5, well_y + 14.0)),
+        "vss": (pcells.METAL1_TEXT, (0.8, 14.0)),
+        "vdd": (pcells.METAL1_TEXT, (PLACES[-1][2] + 0.5, 14.0)),
     }
     for net, (layer, origin) in labels.items():
         cell.add(gdstk.Label(net, origin, layer=layer[0], texttype=layer[1]))
