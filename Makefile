@@ -52,8 +52,11 @@ layout:
 		$(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
 
+# The picture shows the drawn blocks side by side in the order of the signal.
+PICTURE_ORDER := lyntap_mux lyntap_bias lyntap_core lyntap_iso
+
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lyntap_core.gds doc/lyntap_core.png
+	$(KLAYOUT_PYTHON) layout/picture.py doc/lyntap_blocks.png $(patsubst %,build/gds/%.gds,$(filter $(DRAWN),$(PICTURE_ORDER)))
 
 # ============================================================================
 # Sizing
