@@ -40,11 +40,12 @@ POLL_SECONDS = 5
 DPI = 100
 PLOT_LIMIT_BYTES = 60_000
 PINS = ("in0", "in1", "in2", "in3", "pad", "ibias", "sel0", "sel1", "pd", "clk", "rst_n", "vdd", "vss")
-EXTRACTED_MARK = "lyntap_core, extracted by Magic"
+ANALOG_BLOCKS = ("lyntap_mux", "lyntap_bias", "lyntap_core", "lyntap_iso")
 BUILT = {
-    "build/gds/lyntap_core.gds": ["layout/*.py"],
+    **{f"build/gds/{block}.gds": ["layout/*.py"] for block in ANALOG_BLOCKS},
     "build/model/lyntap.osdi": ["model/lyntap.va"],
 }
+PICTURE = "lyntap_blocks.png"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -280,10 +281,18 @@ def over_corners(run, bench, name, load=None):
 
 
 def source(folder):
+    """The view of the run's analog blocks, from the marks signoff writes into cells.spice."""
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{shown(cells)} is missing, so the netlist of the run is unknown")
-    return "extracted core" if EXTRACTED_MARK in cells.read_text(errors="replace") else "schematic"
+    text = cells.read_text(errors="replace")
+    extracted = [block for block in ANALOG_BLOCKS if f"{block}, extracted by Magic" in text]
+    if not extracted:
+        return "schematic"
+    if len(extracted) == len(ANALOG_BLOCKS):
+        return "extracted tap"
+    names = [block.removeprefix("lyntap_") for block in extracted]
+    return "extracted " + (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1])
 
 
 def bench_source(run, bench, loads=(None,)):
@@ -626,7 +635,7 @@ def settle_plot(folder, corners):
         for part, style in (("transistors", "-"), ("model", "--")):
             data = read(run_folder / f"{part}_20p" / "settle.txt", ["time", "v(pad)"], least_rows=100)
             time_us, pad = data["time"] * 1e6, data["v(pad)"]
-            label = "transistors, extracted core" if part == "transistors" else "model"
+            label = "transistors, extracted tap" if part == "transistors" else "model"
             axes[0][column].plot(time_us, pad, style, label=label)
             axes[1][column].plot(time_us, (pad - pad[-1]) * 1e3, style, label=label)
         axes[0][column].set_title(f"{corner}, 20 pF")
@@ -964,41 +973,71 @@ def margin_text(rows):
             f"in the circuit that this row catches shows that the model's parameters are taken from the circuit.")
 
 
-def layout_area():
+def layout_area(block):
+    """Width and height in um of a drawn block's top cell, from its GDS."""
     import gdstk
-    path = ROOT / "build" / "gds" / "lyntap_core.gds"
+    path = ROOT / "build" / "gds" / f"{block}.gds"
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)} is missing: run 'make layout'")
     library = gdstk.read_gds(str(path))
-    cells = [cell for cell in library.top_level() if cell.name == "lyntap_core"]
+    cells = [cell for cell in library.top_level() if cell.name == block]
     if len(cells) != 1:
-        raise DatasheetError(f"{shown(path)} has no single top cell lyntap_core")
+        raise DatasheetError(f"{shown(path)} has no single top cell {block}")
     box = cells[0].bounding_box()
     if box is None:
-        raise DatasheetError(f"the cell lyntap_core of {shown(path)} is empty")
+        raise DatasheetError(f"the cell {block} of {shown(path)} is empty")
     scale = library.unit / 1e-6
     (left, bottom), (right, top) = box
     return (right - left) * scale, (top - bottom) * scale
 
 
+BLOCK_ROLES = {
+    "lyntap_mux": "channel switches and their inverters",
+    "lyntap_bias": "reference diode, vbp switch and pd_n",
+    "lyntap_core": "both op-amp stages, difference generator and compensation",
+    "lyntap_iso": "isolation resistor and secondary clamp",
+}
+
+
+def block_goal(block):
+    """The area goal of a drawn block's own sign-off configuration, or None."""
+    path = ROOT / "signoff" / f"{block}.toml"
+    if not path.is_file():
+        return None
+    goals = [entry for entry in config_entries("goal", path)
+             if entry.get("figure") == f"{block}.area_um2" and "max" in entry]
+    return goals[0]["max"] if goals else None
+
+
 def area_section():
-    if not (DOC.parent / "lyntap_core.png").is_file():
-        raise DatasheetError("doc/lyntap_core.png is missing: run 'make layout-png'")
-    width, height = layout_area()
-    area = figure("ctrl", "ctrl_flow", "area_um2", TYPICAL)
-    cells = figure("ctrl", "ctrl_flow", "cells", TYPICAL)
+    if not (DOC.parent / PICTURE).is_file():
+        raise DatasheetError(f"doc/{PICTURE} is missing: run 'make layout-png'")
     tap = tomllib.loads((ROOT / CONFIG).read_text())
     drawn = [cell["name"] for cell in tap.get("cell", []) if cell.get("layout")]
-    plain = [name for name in tap["library"]["cells"] if name not in drawn and name != "lyntap_ctrl"]
-    goals = [entry for entry in config_entries("goal", ROOT / "signoff" / "lyntap_core.toml")
-             if entry.get("figure") == "lyntap_core.area_um2" and "max" in entry]
-    goal = f", against the goal of {goals[0]['max']:g} um2 in the core's sign-off configuration" if goals else ""
+    missing = [block for block in ANALOG_BLOCKS if block not in drawn]
+    if missing:
+        raise DatasheetError(f"{', '.join(missing)} not drawn: the area of the tap is not known")
+    control = figure("ctrl", "ctrl_flow", "area_um2", TYPICAL)
+    cells = figure("ctrl", "ctrl_flow", "cells", TYPICAL)
+    lines, total = [], control
+    for block in ANALOG_BLOCKS:
+        width, height = layout_area(block)
+        goal = block_goal(block)
+        total += width * height
+        lines.append([block, BLOCK_ROLES[block], f"{width:.2f} x {height:.2f}", f"{width * height:.0f}",
+                      f"{goal:g}" if goal else "", "layout"])
+    lines.append(["lyntap_ctrl", "control, placed and routed", "", f"{control:.0f}", "", "OpenROAD flow"])
+    lines.append(["Tap", "sum of the blocks, without the wiring between them", "", f"{total:.0f}", "", "layout and flow"])
     return f"""\
-The drawn op-amp core measures {width:.2f} by {height:.2f} um, {width * height:.0f} um2, from the bounding box of the GDS that `make layout` writes{goal}. The control, placed and routed by the kit's OpenROAD flow, takes {area:.1f} um2 in {cells:.0f} cells, counting every instance but fill and tap cells (`{RUN["ctrl"].shown}`). The cells {", ".join(plain[:-1])} and {plain[-1]} are not drawn yet, so the area of the whole tap is not known.
+Every analog block is drawn by a gdstk script of its own and signed off on its own configuration (drc, lvs and extraction). The table below gives each block's bounding box from the GDS that `make layout` writes, the area goal of its configuration, and the control's area from the kit's OpenROAD flow, counting every instance but fill and tap cells ({cells:.0f} cells, `{RUN["ctrl"].shown}`). The tap's figure adds the blocks and leaves out the wiring between them, since the top level is not drawn.
 
-The drawn core is shown below. The input stage is on the left, with its pair and load in common centroid, and the output stage with its two C_c units on the right.
+{table(["Block", "Contents", "Size (um)", "Area (um2)", "Goal (um2)", "Source"], lines)}
 
-![Layout of lyntap_core](lyntap_core.png)
+The drawn blocks are shown below in the order of the signal: mux, bias, core and isolation resistor.
 
-The picture is made by `make layout-png` from the same GDS."""
+![Layout of the drawn blocks]({PICTURE})
+
+The picture is made by `make layout-png` from the same GDS files."""
 
 
 def model_section():
@@ -1195,9 +1234,9 @@ def write(manifest):
 
 Lyntap connects one of four internal nodes of a sensor-interface chip in IHP SG13G2 to an analog test pad, for production test and field diagnostics. A 4:1 transmission-gate multiplexer selects the node, and a micropower two-stage Miller op-amp in unity gain buffers it. A series rppd resistor isolates the buffer from the pad load of 20 pF parallel with 1 MOhm.
 
-The first stage of the op-amp carries dynamic biasing of its 1 uA tail. A current-difference generator adds k times the difference of the pair currents to the tail, so the tail grows only while the buffer slews, and the output stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins. The op-amp core is drawn and extracted, while the mux, bias block, isolation resistor and control are simulated on their schematics.
+The first stage of the op-amp carries dynamic biasing of its 1 uA tail. A current-difference generator adds k times the difference of the pair currents to the tail, so the tail grows only while the buffer slews, and the output stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins. Every analog block is drawn and extracted (the mux, the bias block, the op-amp core, and the isolation resistor with its secondary ESD clamp), and the control is simulated as its gate netlist of the kit's standard cells.
 
-This datasheet is generated by `python3 scripts/datasheet.py`, which runs every bench named below afresh and writes sections 5 to 13 and the plots. Each figure names its run and whether it comes from the extracted core, a schematic or the behavioural model. The runs were made on commit {head} and took {minutes:.1f} minutes on four cores.
+This datasheet is generated by `python3 scripts/datasheet.py`, which runs every bench named below afresh and writes sections 5 to 13 and the plots. Each figure names its run and whether it comes from the extracted blocks, a schematic or the behavioural model. The runs were made on commit {head} and took {minutes:.1f} minutes on four cores.
 
 ## 2. Pins
 
@@ -1231,13 +1270,13 @@ The figures of this datasheet are simulated at the four locked corners below.
 
 ## 5. Electrical characteristics
 
-The extracted core is the op-amp core as extracted from its layout (wiring capacitance), with the mux, bias block, isolation resistor and control on their schematics. Schematic figures come from benches that instantiate the two stages on their own.
+The extracted tap is every analog block as extracted from its layout (wiring capacitance), with the control as its gate netlist. A source that names some blocks as extracted had the others on their schematics, and schematic figures come from benches that instantiate the two stages on their own.
 
 The tables of sections 5.1 and 5.2 give the least, typical and greatest value of each figure over the four corners, with the corner of each end. The input is driven through 10 kOhm, and the pad carries its load parallel with 1 MOhm.
 
 ### 5.1 Step response
 
-The model bench simulates the settle bench's deck on the transistors at each corner and load (section 9). The table below gives the step figures, measured on its tables by the settle bench's own measurement, to 1 mV after the step at 20 us.
+The model bench simulates the settle bench's deck on the transistors at each corner and load (section 9). The table below gives the step figures, measured on its tables by the settle bench's own measurement, to 1 mV after the step at 14 us.
 
 {step_table(rows, steps)}
 
