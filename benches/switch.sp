@@ -1,10 +1,12 @@
 * switch.sp  closed switch resistance over the input range
 * ----------------------------------------------------------------------------
 * Channel 0 of three muxes is closed by static levels, with its node at the
-* bottom, the middle and the top of the range. The bus steps 1 mV either
-* side of the node, so the gate current of the closed switch, common to both
-* points, drops out of the resistance. The open channels sit at the far end
-* of the range on sources of their own.
+* bottom, the middle and the top of the range. A fourth mux steps its node
+* across the range in 12 steps, since at 1.08 V the thick-oxide NMOS and the
+* PMOS are both weak between the middle and the top. The bus steps 1 mV
+* either side of the node, so the gate current of the closed switch, common
+* to both points, drops out of the resistance. The open channels sit at the
+* far end of the range on sources of their own.
 
 .param vdd=1.2 vtop={vdd-0.65}
 .include ../cells/lyntap_mux.spice
@@ -37,7 +39,14 @@ vbustop bustop   step  {vtop}
 vfartop fartop   0     0.1
 xtop    top   fartop fartop fartop ch0 ch1 ch2 ch3 bustop vdd 0 lyntap_mux
 
-* The stack nodes carry a few fA at -40 C, so the tolerances are tight.
+* sweep over the range
+.param place=0
+vsweep  sweep    0     {0.1 + (vtop - 0.1) * place / 12}
+vbussw  bussweep step  {0.1 + (vtop - 0.1) * place / 12}
+vfarsw  farsweep 0     0.1
+xsweep  sweep farsweep farsweep farsweep ch0 ch1 ch2 ch3 bussweep vdd 0 lyntap_mux
+
+* The wells carry a few fA at -40 C, so the tolerances are tight.
 .options reltol=1e-6 vntol=1e-10 abstol=1e-17
 .control
 set num_threads=1
@@ -49,7 +58,22 @@ let each = vector(3)
 let each[0] = r_low_kohm
 let each[1] = r_mid_kohm
 let each[2] = r_top_kohm
-let r_max_kohm = vecmax(each)
-print r_low_kohm r_mid_kohm r_top_kohm r_max_kohm
+let r_ends_kohm = vecmax(each)
+print r_low_kohm r_mid_kohm r_top_kohm
+set worst = $&r_ends_kohm
+set worst_place = 12
+foreach place 1 2 3 4 5 6 7 8 9 10 11
+  alterparam place=$place
+  reset
+  dc vstep -1e-3 1e-3 2e-3
+  let r_kohm = 2e-3 / abs(i(vsweep)[1] - i(vsweep)[0]) / 1e3
+  if r_kohm > $worst
+    set worst = $&r_kohm
+    set worst_place = $place
+  end
+end
+let r_max_kohm = $worst
+let r_max_at_v = 0.1 + (v(top)[0] - 0.1) * $worst_place / 12
+print r_max_kohm r_max_at_v
 .endc
 .end

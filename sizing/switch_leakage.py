@@ -32,13 +32,20 @@ SOURCE = 10e3              # node source impedance
 DELTA = 1e-3               # bus step of the on-resistance probe
 BEYOND = 0.4               # gate drive past its off level that kills the channel
 
-# A branch is (model, W um, L um, devices in series); a switch is a list of
-# branches in parallel between node and bus.
+# A branch is (model, W um, L um, devices in series), with "well" added for a
+# PMOS whose well follows the bus while closed and sits at vdd while open; a
+# switch is a list of branches in parallel between node and bus.
 FIRST = [("lv_nmos", 0.15, 4, 1), ("lv_pmos", 0.15, 0.13, 1)]
 LV_STACK = [("lv_nmos", 0.3, 10, 4), ("lv_pmos", 0.3, 1, 1)]
-CHOSEN = [("hv_nmos", 0.5, 0.45, 1), ("lv_nmos", 0.15, 10, 4), ("lv_pmos", 0.3, 1, 1)]
+STACK = [("hv_nmos", 0.5, 0.45, 1), ("lv_nmos", 0.15, 10, 4), ("lv_pmos", 0.3, 1, 1)]
 WIDE_STACK = [("hv_nmos", 1, 0.45, 1), ("lv_nmos", 0.3, 10, 4), ("lv_pmos", 0.3, 1, 1)]
-SWITCHES = {"first": FIRST, "lv_stack": LV_STACK, "wide_stack": WIDE_STACK, "chosen": CHOSEN}
+CHOSEN = [("hv_nmos", 1, 0.45, 1), ("lv_pmos", 1, 1, 1, "well")]
+SWITCHES = {"first": FIRST, "lv_stack": LV_STACK, "wide_stack": WIDE_STACK, "stack": STACK, "chosen": CHOSEN}
+RANGE_STEPS = 12
+
+# Gate levels of a closed lv NMOS whose channel sits at the bottom of the range
+TUNNEL_DEVICE = ("lv_nmos", 0.15, 10, 1)
+TUNNEL_GATES = (1.32, 1.0, 0.7, 0.5)
 
 SINGLES = [
     ("lv_nmos", 0.15, 4, 1), ("lv_nmos", 0.15, 10, 1), ("lv_nmos", 0.15, 10, 2), ("lv_nmos", 0.15, 10, 3), ("lv_nmos", 0.15, 10, 4),
@@ -111,7 +118,7 @@ def header(corner, title):
 def branches(tag, switch, closed, node, bus, gates=None):
     """Device lines of a switch; gates maps 'n' and 'p' to gate nets."""
     lines = []
-    for index, (model, width, length, count) in enumerate(switch):
+    for index, (model, width, length, count, *well) in enumerate(switch):
         channel = "n" if model.endswith("nmos") else "p"
         if gates:
             gate = gates[channel]
@@ -120,6 +127,8 @@ def branches(tag, switch, closed, node, bus, gates=None):
         else:
             gate = "0" if closed else "vdd"
         bulk = gates[channel + "b"] if gates else ("0" if channel == "n" else "vdd")
+        if well and closed:
+            bulk = bus
         start = node
         for position in range(count):
             end = bus if position == count - 1 else f"{tag}_{index}_{position}"
@@ -247,26 +256,58 @@ def single_figures(out):
     return rows
 
 
-def on_resistance(folder, corner, switches):
+def on_resistance(folder, corner, switches, levels=None, name="on"):
     """On-resistance of each switch at the bottom, middle and top of the range."""
     vdd = CORNERS[corner][2]
-    levels = {"bottom": BOTTOM, "middle": MIDDLE, "top": vdd - HEADROOM}
+    levels = levels or {"bottom": BOTTOM, "middle": MIDDLE, "top": vdd - HEADROOM}
     lines = header(corner, "closed switches") + ["vdelta step 0 0"]
     lets = []
     for number, (key, switch) in enumerate(switches.items()):
-        for name, level in levels.items():
-            tag = f"c{number}{name[0]}"
+        for position, level in enumerate(levels.values()):
+            tag = f"c{number}l{position}"
             lines += [f"vn{tag} n{tag} 0 {level}", f"vb{tag} b{tag} step {level}"]
             lines += branches(tag, switch, True, f"n{tag}", f"b{tag}")
             lets.append((f"low{tag}", f"i(vn{tag})[0]"))
             lets.append((f"high{tag}", f"i(vn{tag})[1]"))
     text, names = control(f"dc vdelta {-DELTA} {DELTA} {2 * DELTA}", lets)
-    values = run(folder, f"on_{corner}", lines + text, names)
+    values = run(folder, f"{name}_{corner}", lines + text, names)
     result = {}
     for number, key in enumerate(switches):
-        for name in levels:
-            tag = f"c{number}{name[0]}"
-            result[(key, name)] = resistance(values[f"low{tag}"], values[f"high{tag}"])
+        for position, level_name in enumerate(levels):
+            tag = f"c{number}l{position}"
+            result[(key, level_name)] = resistance(values[f"low{tag}"], values[f"high{tag}"])
+    return result
+
+
+def range_worst(folder, corner, switches):
+    """Largest on-resistance of each switch over the range and its level."""
+    vdd = CORNERS[corner][2]
+    top = vdd - HEADROOM
+    levels = {round(BOTTOM + (top - BOTTOM) * step / RANGE_STEPS, 4): BOTTOM + (top - BOTTOM) * step / RANGE_STEPS
+              for step in range(RANGE_STEPS + 1)}
+    figures = on_resistance(folder, corner, switches, levels, name="range")
+    return {key: largest({level: figures[(key, level)] for level in levels}) for key in switches}
+
+
+def tunnelling(folder):
+    """Gate current of a closed lv NMOS with its channel at the bottom of the range.
+
+    Against the gate level at fast_hot, and with vdd on the gate at each corner."""
+    model, width, length, _ = TUNNEL_DEVICE
+    result = {}
+    for corner in CORNERS:
+        vdd = CORNERS[corner][2]
+        gates = TUNNEL_GATES if corner == LEAK_CORNER else (vdd,)
+        lines = header(corner, "gate current of a closed lv NMOS")
+        lets = []
+        for index, gate in enumerate(gates):
+            lines += [f"vn{index} n{index} 0 {BOTTOM}", f"vg{index} g{index} 0 {gate}",
+                      f"x{index} n{index} g{index} n{index} 0 sg13_{model} w={width}u l={length}u"]
+            lets.append((f"gate{index}", f"abs(i(vg{index}))"))
+        text, names = control("op", lets)
+        values = run(folder, f"tunnel_{corner}", lines + text, names)
+        for index, gate in enumerate(gates):
+            result[(corner, gate)] = values[f"gate{index}"]
     return result
 
 
@@ -325,8 +366,12 @@ def switch_figures(out):
         for (key, level), value in on_resistance(out / "switch", corner, SWITCHES).items():
             rows[key]["on"][(corner, level)] = value
     errors = bus_error(out / "switch", LEAK_CORNER, SWITCHES)
+    gates = gate_current(out / "switch", SWITCHES)
+    worst = range_worst(out / "switch", "slow_cold", SWITCHES)
     for key in SWITCHES:
         rows[key]["error"] = errors[key]
+        rows[key]["gate"] = gates[key]
+        rows[key]["range"] = worst[key]
     return rows
 
 
@@ -354,6 +399,7 @@ def main(argv=None):
     try:
         rails = mechanism(out / "mechanism")
         singles = single_figures(out)
+        tunnel = tunnelling(out / "tunnel")
         switches = switch_figures(out)
     except SweepError as error:
         raise SystemExit(str(error))
@@ -378,6 +424,13 @@ def main(argv=None):
               f" {kilo(bottom_cold):>10} {gate * 1e9:8.2f}")
 
     print()
+    model, width, length, _ = TUNNEL_DEVICE
+    print(f"Gate current of a closed {model} {width:g}/{length:g} with its channel at {BOTTOM} V (nA)")
+    print(f"{'corner':<10} {'gate':>6} {'current':>8}")
+    for (corner, gate), current in tunnel.items():
+        print(f"{corner:<10} {gate:6.2f} {current * 1e9:8.3f}")
+
+    print()
     print(f"Switches off, {LEAK_CORNER} (nA): node at 0 V and at vdd with the bus at the top or bottom, nodes in range")
     print(f"{'switch':<10} {'0 V':>7} {'vdd top':>8} {'vdd bot':>8} {'0.1 V':>7} {'top':>7}"
           f" {'worst on, kOhm':>24} {'bus error at 0.1 V, mV':>23}")
@@ -386,6 +439,12 @@ def main(argv=None):
         print(f"{key:<10} {row['zero'] * 1e9:7.3f} {row['vdd_top'] * 1e9:8.3f} {row['vdd_bottom'] * 1e9:8.3f}"
               f" {row['range_low'] * 1e9:7.3f} {row['range_high'] * 1e9:7.3f}"
               f" {value / 1e3:7.0f} ({corner}, {level:>6})  {row['error'] * 1e3:22.3f}")
+    print()
+    print(f"Closed switches: gate current with the node at {BOTTOM} V, {LEAK_CORNER} (nA), and the largest"
+          f" on-resistance over the range in {RANGE_STEPS} steps, slow_cold (kOhm)")
+    for key, row in switches.items():
+        level, value = row["range"]
+        print(f"{key:<10} {row['gate'] * 1e9:8.3f} {value / 1e3:8.0f} at {level:.3f} V")
     print()
     print("On-resistance of the switches (kOhm)")
     levels = ("bottom", "middle", "top")

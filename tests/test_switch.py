@@ -71,6 +71,15 @@ def test_swing_with_swapped_currents_fails():
         sweep.swing(1e-10, 1e-9, 0.1)
 
 
+def test_switched_well_follows_the_bus_only_while_closed():
+    switch = [("hv_nmos", 1, 0.45, 1), ("lv_pmos", 1, 1, 1, "well")]
+    closed = sweep.branches("t", switch, True, "n", "b")
+    opened = sweep.branches("t", switch, False, "n", "b")
+    assert closed[1].split()[1:5] == ["b", "0", "n", "b"]
+    assert opened[1].split()[1:5] == ["b", "vdd", "n", "vdd"]
+    assert closed[0].split()[4] == opened[0].split()[4] == "0"
+
+
 
 
 # ============================================================================

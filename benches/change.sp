@@ -1,0 +1,107 @@
+* change.sp  charge moved into the host's nodes at a change of channel
+* ----------------------------------------------------------------------------
+* Whole tap: reset, leave power-down on channel 0, then select channels 1, 2
+* and 3 through clk. Each node is a host node, 10 kOhm with 1 pF on it.
+* Nodes 0 and 1 sit at the bottom of the range and nodes 2 and 3 at the top,
+* so the changes from 0 to 1 and from 2 to 3 move no signal charge and show
+* the switches' own kick, while the change from 1 to 2 adds the bus's charge
+* for the step. Each charge is the integral of the source current over
+* 1.5 us from the clock edge that opens the old channel.
+
+.param vdd=1.2 cload=20p
+.param v0=0.10 v1=0.10 v2={vdd-0.65} v3={vdd-0.65}
+.include tap.inc
+
+* host node capacitance
+cnode0  in0   0     1p
+cnode1  in1   0     1p
+cnode2  in2   0     1p
+cnode3  in3   0     1p
+
+* node levels
+vsrc0   src0  0     {v0}
+vsrc1   src1  0     {v1}
+vsrc2   src2  0     {v2}
+vsrc3   src3  0     {v3}
+
+* control sequence
+vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
+vpd     pd_src   0  pwl(0 0 1u {vdd} 1.6u {vdd} 1.601u 0)
+vsel0   sel0_src 0  pwl(0 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0 22u 0 22.001u {vdd})
+vsel1   sel1_src 0  pwl(0 0 12u 0 12.001u {vdd})
+
+* Four bursts in series, five cycles each. The first edge of each later
+* burst opens the old channel, at 9.1, 12.1 and 22.1 us, and the pad has
+* 10 us to settle after the step.
+vclk1   clk_src  ck1 pulse(0 {vdd} 2u     0.2n 0.2n 9.8n 20n 5)
+vclk2   ck1      ck2 pulse(0 {vdd} 9.1u   0.2n 0.2n 9.8n 20n 5)
+vclk3   ck2      ck3 pulse(0 {vdd} 12.1u  0.2n 0.2n 9.8n 20n 5)
+vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
+
+* rshunt puts 1 TOhm from every node to ground. Without it the route bench
+* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save v(pad) v(xdut.bus) v(xdut.ch1) v(xdut.ch2) v(xdut.ch3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
+tran 2n 24u
+
+* charge into each node, positive into the node
+meas tran q0 integ i(vsrc0) from=9.1u to=10.6u
+meas tran q1 integ i(vsrc1) from=9.1u to=10.6u
+meas tran q1_step integ i(vsrc1) from=12.1u to=13.6u
+meas tran q2_step integ i(vsrc2) from=12.1u to=13.6u
+meas tran q2 integ i(vsrc2) from=22.1u to=23.6u
+meas tran q3 integ i(vsrc3) from=22.1u to=23.6u
+let released_low_fc = -1e15 * q0
+let selected_low_fc = -1e15 * q1
+let released_top_fc = -1e15 * q2
+let selected_top_fc = -1e15 * q3
+let released_step_fc = -1e15 * q1_step
+let selected_step_fc = -1e15 * q2_step
+print released_low_fc selected_low_fc released_top_fc selected_top_fc
+print released_step_fc selected_step_fc
+let each = vector(4)
+let each[0] = abs(released_low_fc)
+let each[1] = abs(selected_low_fc)
+let each[2] = abs(released_top_fc)
+let each[3] = abs(selected_top_fc)
+let charge_fc = vecmax(each)
+print charge_fc
+
+* bus from each opening edge until the new channel closes, pad around
+* the changes without a step
+meas tran close1 when v(xdut.ch1)=0.5 rise=1
+meas tran close2 when v(xdut.ch2)=0.5 rise=1
+meas tran close3 when v(xdut.ch3)=0.5 rise=1
+meas tran bus_min1 min v(xdut.bus) from=9.1u to=$&close1
+meas tran bus_max1 max v(xdut.bus) from=9.1u to=$&close1
+meas tran bus_min2 min v(xdut.bus) from=12.1u to=$&close2
+meas tran bus_max2 max v(xdut.bus) from=12.1u to=$&close2
+meas tran bus_min3 min v(xdut.bus) from=22.1u to=$&close3
+meas tran bus_max3 max v(xdut.bus) from=22.1u to=$&close3
+meas tran pad_low_before find v(pad) at=9.1u
+meas tran pad_low_min min v(pad) from=9.1u to=12u
+meas tran pad_low_max max v(pad) from=9.1u to=12u
+meas tran pad_top_before find v(pad) at=22.1u
+meas tran pad_top_min min v(pad) from=22.1u to=24u
+meas tran pad_top_max max v(pad) from=22.1u to=24u
+let lows = vector(3)
+let lows[0] = bus_min1
+let lows[1] = bus_min2
+let lows[2] = bus_min3
+let highs = vector(3)
+let highs[0] = bus_max1
+let highs[1] = bus_max2
+let highs[2] = bus_max3
+let bus_low_mv = 1e3 * vecmin(lows)
+let bus_high_mv = 1e3 * vecmax(highs)
+let swing = vector(4)
+let swing[0] = abs(pad_low_min - pad_low_before)
+let swing[1] = abs(pad_low_max - pad_low_before)
+let swing[2] = abs(pad_top_min - pad_top_before)
+let swing[3] = abs(pad_top_max - pad_top_before)
+let pad_kick_mv = 1e3 * vecmax(swing)
+print bus_low_mv bus_high_mv pad_kick_mv
+.endc
+.end
