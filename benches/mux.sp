@@ -1,7 +1,7 @@
 * mux.sp  closed switch resistance and open switch leakage of the mux
 * ----------------------------------------------------------------------------
 * Channel 0 is closed by static levels. Its node steps across the input range
-* in 12 steps with the bus 1 mV either side of it, so the gate current of the
+* in 24 steps with the bus 1 mV either side of it, so the gate current of the
 * closed switch, common to both points, drops out of the resistance. Two more
 * muxes hold their deselected nodes at 0 V and at vdd, the selected node and
 * the bus at the other end of the range.
@@ -18,7 +18,7 @@ vch3    ch3    0      0
 
 * swept node and the bus step across the closed switch
 vplace  place  0      0
-enode   base   0      place 0  {(vtop - 0.1) / 12}
+enode   base   0      place 0  {(vtop - 0.1) / 24}
 vnode   node   base   0.1
 vbus    bus    node   0
 vfar    far    0      0.1
@@ -36,21 +36,22 @@ vdeshi  deshi  0      {vdd}
 vothhi  othhi  0      {vdd}
 xhigh   bothi  deshi  othhi  othhi  ch0  ch1  ch2  ch3  bothi  vdd 0  lyntap_mux
 
-* The wells carry a few fA at -40 C, so the tolerances are tight.
-.options reltol=1e-6 vntol=1e-10 abstol=1e-17
+* An abstol of 1e-17 leaves points of the sweep unconverged at -40 C, with
+* nA of false leakage, so it is kept at 1e-15.
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15
 .control
 set num_threads=1
-dc vbus -1e-3 1e-3 2e-3 vplace 0 12 1
+dc vbus -1e-3 1e-3 2e-3 vplace 0 24 1
 let current = i(vbus)
-let r_kohm = vector(13)
+let r_kohm = vector(25)
 let index = 0
-while index < 13
+while index < 25
   let r_kohm[index] = 2e-3 / abs(current[2 * index + 1] - current[2 * index]) / 1e3
   let index = index + 1
 end
 let r_max_kohm = vecmax(r_kohm)
 let r_low_kohm = r_kohm[0]
-let r_top_kohm = r_kohm[12]
+let r_top_kohm = r_kohm[24]
 let leak = vector(2)
 let leak[0] = abs(i(vdeslo)[0])
 let leak[1] = abs(i(vdeshi)[0])
