@@ -164,9 +164,9 @@ def channel():
 
 def draw():
     cell = gdstk.Cell("lyntap_mux")
-    slice_, y_ch = channel()
+    slice_cell, y_ch = channel()
     for index in range(CHANNELS):
-        cell.add(gdstk.Reference(slice_, (index * PITCH, 0.0)))
+        cell.add(gdstk.Reference(slice_cell, (index * PITCH, 0.0)))
 
     # rails and the vdd well
     box(cell, METAL1, 0.0, VSS_RAIL[0], WIDTH, VSS_RAIL[1])
