@@ -231,3 +231,53 @@ The circuit faults failed transistor rows only. The model bench now prints the p
 | fast_hot  | 64.3 deg | 52.3 deg | 5.87 and 2.93 pF |
 
 The fault fails model_margin at typical and fast_hot. The fit reads the halved C_c from the forced run's admittance and matches the transistors' unity-gain frequency and margin at 20 pF through gm1 and the mirror's lag, so the model's own margin at 50 pF falls with the circuit's.
+
+## 24. Gate current of the closed lv NMOS stack
+
+With channel 0 closed by static levels and its node at 0.1 V from 10 kOhm, the selected node drew 41.2 nA at fast_hot and 3.46 nA at typical (selected bench, the released mux of a thick-oxide NMOS 0.5/0.45 um, four lv NMOS 0.15/10 um in series and an lv PMOS 0.3/1 um, schematic mux, extracted core). With the node at the top of the range it drew 2.03 nA at fast_hot and 0.29 nA at typical. The current is gate tunnelling of the closed stack's 6 um2 of thin oxide, whose only DC return is the host's node. A closed lv NMOS 0.15/10 um with its channel at 0.1 V draws 10.4 nA of gate current at fast_hot with 1.32 V on the gate, 2.32 nA with 1.0 V, 0.41 nA with 0.7 V and 0.10 nA with 0.5 V, and 0.87 nA at typical, 0.07 nA at slow_cold and 0.23 nA at slow_hot with vdd on the gate (single devices, `python3 sizing/switch_leakage.py`). The hv NMOS and the lv PMOS draw under 1 pA.
+
+A gate drive for the stack that tracks the buffer output does not close the problem. The stack's W/L is set near 1/270 by its off current at fast_hot, and a minimum width then fixes its gate area at 6 um2. At the top of the range at slow_cold its gate sits at vdd and still gives 1.79 MOhm, so the drive cannot be lowered there, while at the top at fast_hot the same vdd on the gate (0.65 V over the channel) already draws 2.03 nA. The drive would have to fall with the corner as well as follow the node, from a replica that needs its own current.
+
+Fix: the lv NMOS stack is removed. The thick-oxide NMOS grows to 1/0.45 um and the lv PMOS to 1/1 um, and each channel's PMOS sits in an n-well of its own. While the channel is closed the well is tied to the node (an hv NMOS 0.3/0.45 um and an lv PMOS 0.15/2 um in the well), so the PMOS has no body effect, and while it is open a PMOS 0.15/2 um pulls the well to vdd, so a node at vdd cannot forward-bias the drain. With its bulk on the bus the PMOS 1/1 um gives 373 kOhm at the top of the range at slow_cold, against 45 MOhm for the 0.3/1 um PMOS with its bulk at vdd. The thick-oxide NMOS and the PMOS are both weak near 0.375 V at slow_cold, where the switch reaches its largest resistance, 1.13 MOhm (single devices and switch bench, schematic). The selected node then draws 0.58 nA at fast_hot with the node at 0.1 V and 0.27 nA at the top (selected bench, schematic mux, extracted core), of which 0.42 nA is the junction leakage of the three open PMOS's bus-side drains into the bus, their wells being at vdd, and 0.13 nA is the off current of the selected channel's well pull-up (mux alone with every node and the bus at 0.1 V, fast_hot). The pair's gate draws 0.02 nA of it.
+
+The sizes of the new switch were set against the dead band between the two devices at 1.08 V and -40 C, where the thick-oxide NMOS (V_GS about 0.7 V) and the PMOS (V_SG about 0.35 V) are both in weak inversion. The table below gives the largest on-resistance over the range (0.25 to 0.43 V in 15 steps) at slow_cold, single devices with the PMOS bulk on the bus.
+
+| Thick-oxide NMOS | lv PMOS 0.5/0.5 um | 1/1 um | 1/2 um | 2/2 um |
+|---|---|---|---|---|
+| 0.5/0.45 um | 2.68 MOhm | 2.01 MOhm | 2.52 MOhm | 1.81 MOhm |
+| 1/0.45 um | 1.52 MOhm | 1.10 MOhm | 1.45 MOhm | 1.01 MOhm |
+| 2/0.45 um | 0.99 MOhm | 0.72 MOhm | 0.96 MOhm | 0.65 MOhm |
+
+Off at fast_hot, the PMOS 1/1 um leaks 0.79 nA from a node at vdd (0.43 nA for 1/2 um, 0.76 nA for 2/2 um) and 0.16 nA from a node at 0 V through its drain junction, and the thick-oxide NMOS 1/0.45 um leaks 0.07 nA at 0 V (0.12 nA for 2/0.45 um). The 1/0.45 um NMOS with the 1/1 um PMOS was taken, and the switch bench now sweeps the whole range in 12 steps, since its three points missed the dead band.
+
+## 25. A rail fault on a channel the bench did not drive
+
+The bad_input bench drove only node 1 to the rails, so the first switch's lone lv NMOS planted on channel 2 passed at fast_hot. The bench now takes every deselected node in turn to 0 V and to vdd, with channel 0 selected for nodes 1 to 3 and channel 1 selected for node 0, and gives the largest current. With the new mux every node draws at most 0.80 nA at vdd and 0.41 nA at 0 V (fast_hot, schematic stages). With the slip on channel 2 (tests/faults/first_switch.patch on a copy), node 2 draws 8.05 nA at 0 V and bad_input_leak fails, while the other nodes stay at 0.80 nA.
+
+## 26. Charge of the stack at a change of channel
+
+A new change bench (whole tap, each node 10 kOhm with 1 pF, nodes 0 and 1 at 0.1 V and nodes 2 and 3 at the top of the range, channel changed 0 to 1, 1 to 2 and 2 to 3) gave 37.2 fC into the newly selected node and 28.1 fC into the released node at the bottom of the range with the released mux, and the open bus fell to -170 mV in the break (typical, schematic mux, extracted core). The charge is the channel charge of the stack's 6 um2 of lv gate. Without the stack the same changes move at most 2.3 fC at typical, 1.6 fC at slow_cold, 2.3 fC at slow_hot and 4.0 fC at fast_hot (the hot corners with the iso cell's first clamp taken out, section 27), the bus falls by at most 13 mV in the break, and the pad moves by at most 1.1 mV, against 3.1 mV with the stack at typical. The change from 0.1 V to the top moves 33.5 fC into the new node at typical (22.7 fC at slow_cold), which is the bus's own capacitance charged through the step and not the switch's.
+
+The schematic has no n-well to substrate junction, so the charge of each channel's own well is missing from the change bench until the mux is extracted. The well swings from vdd to the node's level as its channel closes and returns that charge into the node. With 10 fF from each well to ground added by hand to the typical run, the newly selected node takes 13.4 fC at 0.1 V and 5.9 fC at the top of the range, against 2.3 and 0.7 fC without it, and the released node is unchanged. The drawn mux's extraction gives the real figure.
+
+## 27. The dantenna clamp stops the whole-tap transients
+
+The first cut of the secondary clamp put the kit's dantenna (w 1.26 um, l 27.78 um) from vss to out, beside a dpantenna from out to vdd. With it, whole-tap transients at 125 C either crawled or stopped with 'Timestep too small' on the dantenna's internal node (d.xdut.xiso.xdcln.d1#internal): the settle bench at fast_hot did not finish a 6 us run in 300 s, where the same deck without the diodes took 16 s; the wakeup bench stopped at 6.22 us at slow_hot and at 12.94 us at typical while the pad passed through about 0.104 V and 0.078 V; the change bench did not finish within 30 minutes at slow_hot and fast_hot. With the node at 0.2 V instead of 0.1 V the same settle deck ran in 16 s.
+
+Cause: the dantenna model (darea: tt 0.7 us with rs and nbv 48.9) fails in an ngspice transient when its reverse voltage passes 3 n V_T, where ngspice's diode changes from its forward to its reverse equation: 104 mV at 125 C and 78 mV at 27 C. A lone dantenna fed by a ramp from 0.12 to 0.09 V stopped at 0.10386 V at 125 C. A copy of the model with tt, rs or nbv removed ran; method=trap, reltol 1e-3, gmin, abstol, vntol, chgtol, trtol, itl4, maxord, bypass, the sparse solver, cshunt and rshunt changed nothing. A node at 0.1 V puts out on this level at 125 C. The dpantenna (tt 1 ps) ran through the same ramps and through slow ramps across that level (0.12 to 0.09 V, 0.08 to 0.11 V, 0.3 to -0.3 V) at -40, 27 and 125 C.
+
+Fix: the lower diode is a second dpantenna, with its p+ on vss and its well, with an ntap1, on out. It clamps out below vss as the dantenna would. The well-to-substrate junction is a second diode from vss to out, which the extraction does not give, so its leakage and capacitance are in no simulation. lyntap_iso signs off with it (drc, lvs, pex, iso_resistance). This departs from the kit's own secondary protection, which uses a dantenna on that side.
+
+## 28. Gate bars that missed the shorter gate ends
+
+The first draft joined each row's gates with the input stage's bar helper. It draws every gate out to the bar from the row's lowest (or highest) poly end, which in a row that mixes the thick-oxide NMOS (poly 0.18 um past the active) with 0.15 um lv devices (0.105 um past) stops 0.065 um short of the lv gates. LVS (signoff extract, layout) found the gates of xminn, xmwq and xmwp of every channel unconnected. Fix: a bar helper in lyntap_mux.py that draws each gate out from its own end. LVS matched after it.
+
+## 29. Mux bench tolerances at slow_cold
+
+The mux's own bench first took the switch bench's tolerances (reltol 1e-6, vntol 1e-10, abstol 1e-17). At slow_cold on the extracted mux the operating point needed ngspice's transient fallback and several points of the nested dc sweep did not converge: the deselected node showed 15.4 nA of leakage (a converged point gives 0.08 pA) and the bus current carried a 7 nA offset, so r_max_kohm read 1159 kOhm. The schematic showed the same at one point of the sweep. Fix: abstol 1e-15, at which every point converges with no fallback at all four corners; r_max_kohm is 1127 kOhm at slow_cold (extracted), at 0.375 V on the node.
+
+## 30. Settle bench stop at slow_cold with the extracted mux
+
+With the mux simulated from its extraction, the settle bench at slow_cold and 50 pF stopped at 2.06 us, on the fourth clock edge of the select burst, with 'Timestep too small' on ibias, while the settle, route and change benches ran with a largest step of 10 ns (taken to cut their run time, which the 2 ns step of the released benches had set). The same run with the mux's schematic finished (3.67 us, overshoot 2.83 mV). Without the mux's coupling capacitors it finished, and maxord=2 or itl4=100 did not help.
+
+Fix: the settle, route and change benches take a largest step of 5 ns. The failing deck then finishes with the extracted mux at 3.67 us and 2.82 mV. Against the 2 ns step of the released bench the 10 ns step had given the same figures (3.826 against 3.825 us at typical, 8.34 against 8.32 mV of overshoot at 50 pF) in a fifth of the time.
