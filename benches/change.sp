@@ -44,7 +44,7 @@ vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
 .control
 set num_threads=1
 save v(pad) v(xdut.bus) v(xdut.ch1) v(xdut.ch2) v(xdut.ch3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
-tran 10n 24u
+tran 5n 24u
 
 * charge into each node, positive into the node
 meas tran q0 integ i(vsrc0) from=9.1u to=10.6u

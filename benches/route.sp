@@ -32,7 +32,7 @@ vclk4   ck3      0   pulse(0 {vdd} 32.1u 0.2n 0.2n 9.8n 20n 5)
 .control
 set num_threads=1
 save v(pad) v(in0) v(in1) v(in2) v(in3)
-tran 10n 42u
+tran 5n 42u
 meas tran pad0 find v(pad) at=11.9u
 meas tran pad1 find v(pad) at=21.9u
 meas tran pad2 find v(pad) at=31.9u

@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pad)
-tran 10n 30u
+tran 5n 30u
 wrdata settle.txt v(pad)
 .endc
 .end
