@@ -111,8 +111,14 @@ datasheet: layout model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each drawn block's own configuration first, then the tap's.
+BLOCK_CONFIGS := $(filter-out $(CONFIG) signoff/lyntap.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layout model
-	$(SIGNOFF) run signoff/lyntap_core.toml -j $(JOBS)
+	@for config in $(BLOCK_CONFIGS); do \
+		echo "$(SIGNOFF) run $$config -j $(JOBS)"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: pytest signoff
