@@ -29,7 +29,8 @@ TEXT      = 25
 # Placement
 # ============================================================================
 # Devices sit in one band along the bottom, the PMOS on the left and the
-# NMOS and R_z on the right, under the two C_c units. The top plates are
+# NMOS on the right, under the two C_c units. R_z, the C_c switch and the
+# PMOS of the local inverter sit above the band. The top plates are
 # tapped in the gap between the units. Every length is in um, from the lower
 # left corner of the cell.
 
@@ -57,10 +58,15 @@ MOB_Y     = 4.2
 MOB_PITCH = 1.38
 M6_X      = 73.0
 M6_Y      = 1.75
-PD_X      = 80.6
-PD_Y      = 1.75
-RZ_X      = 92.23
-RZ_Y      = 3.4
+FOOT_X    = 80.7
+PD_X      = 87.0
+INV_X     = 89.5
+CS_X      = 80.85
+CS_Y      = 8.0
+INVP_X    = 70.3
+INVP_Y    = 7.2
+RZ_X      = 95.4
+RZ_Y      = 8.8
 CAP_Y     = 0.66
 TAP_X     = 48.3
 TAP_Y     = 7.1
@@ -77,6 +83,11 @@ OUT_Y     = 2.5
 OLIM_Y    = 3.5
 BAR_Y     = 6.05
 OUT1_X    = 79.45
+PDN_X     = 80.32
+PDN_Y     = 10.39
+PD_ANA_Y  = 2.6
+PD_ANA_UP = 8.3
+PD_ANA_X  = 96.2
 
 # pin stubs on Metal3, bottom to top
 STUBS = {
@@ -183,33 +194,95 @@ def draw(labels=True):
     bar(cell, gates[0] - 0.5, gates[-1] + 0.5, gates)
 
     # driver xm6, two 5 um fingers turned to lie along the band: source,
-    # drain and source strips from the bottom, the upper source taken to the
-    # rail at the left end and both gates joined at the right end
+    # drain and source strips from the bottom, both sources joined at the
+    # left end and taken to the foot switch on Metal2, both gates joined at
+    # the right end
     place(cell, pcells.device("nmos", w="10u", l="0.4u", ng=2), M6_X + 5.0, M6_Y, turned=True)
-    box(cell, m1, M6_X, RAIL_TOP, M6_X + 5.0, M6_Y + 0.23)
     for x in (M6_X + 0.5, M6_X + 2.5, M6_X + 4.5):
         via(cell, 1, x, M6_Y + 0.93)
-    box(cell, m1, M6_X - 0.6, 0.33, M6_X - 0.1, 1.27)
-    box(cell, m1, M6_X - 0.6, 0.33, M6_X - 0.3, M6_Y + 1.79)
+        via(cell, 1, x + 0.3, M6_Y + 1.71)
+    box(cell, m1, M6_X - 0.6, M6_Y + 0.07, M6_X - 0.3, M6_Y + 1.79)
+    box(cell, m1, M6_X - 0.6, M6_Y + 0.07, M6_X + 0.5, M6_Y + 0.23)
     box(cell, m1, M6_X - 0.6, M6_Y + 1.63, M6_X + 0.5, M6_Y + 1.79)
     box(cell, POLY, M6_X + 5.1, M6_Y + 0.34, M6_X + 5.5, M6_Y + 1.52)
     box(cell, POLY, M6_X + 5.1, M6_Y + 0.34, OUT1_X + 0.22, M6_Y + 0.74)
     gate_contact(cell, OUT1_X, M6_Y + 0.54)
 
-    # power-down clamp xmpd, drain on the left
-    place(cell, pcells.device("nmos", w="0.3u", l="0.5u", ng=1), PD_X, PD_Y)
-    box(cell, m1, PD_X + 0.95, RAIL_TOP, PD_X + 1.11, PD_Y)
-    box(cell, POLY, PD_X + 0.34, PD_Y + 0.45, PD_X + 0.84, PD_Y + 1.0)
-    gate_contact(cell, PD_X + 0.59, PD_Y + 0.75)
-    via(cell, 1, PD_X + 0.59, PD_Y + 0.75)
+    # foot switch, four 5 um fingers turned like xm6: sources on the first,
+    # third and fifth strip, the first on the rail and the other two joined
+    # at the right end, drains on Metal2, gates joined at the left end
+    place(cell, pcells.device("nmos", w="20u", l="0.13u", ng=4), FOOT_X + 5.0, M6_Y, turned=True)
+    box(cell, m1, FOOT_X + 0.3, RAIL_TOP, FOOT_X + 4.7, M6_Y + 0.23)
+    for offset in (0.07, 1.09, 2.11):
+        box(cell, m1, FOOT_X + 4.8, M6_Y + offset, FOOT_X + 5.6, M6_Y + offset + 0.16)
+    box(cell, m1, FOOT_X + 5.3, RAIL_TOP, FOOT_X + 5.6, M6_Y + 2.27)
+    for offset in (0.66, 1.68):
+        for x in (0.5, 1.7, 2.9, 4.1):
+            via(cell, 1, FOOT_X + x, M6_Y + offset)
+    box(cell, m2, FOOT_X + 0.25, M6_Y + 0.45, FOOT_X + 4.35, M6_Y + 1.9)
+    box(cell, m2, M6_X + 0.4, M6_Y + 1.52, FOOT_X + 0.4, M6_Y + 1.9)
+    box(cell, POLY, FOOT_X - 0.58, M6_Y + 0.34, FOOT_X - 0.1, M6_Y + 2.0)
+    gate_contact(cell, PDN_X, M6_Y + 1.17)
 
-    # nulling resistor R_z, straight, out1 at its left head
+    # power-down clamp xmpd, drain on the left
+    place(cell, pcells.device("nmos", w="0.3u", l="0.5u", ng=1), PD_X, M6_Y)
+    box(cell, m1, PD_X + 0.95, RAIL_TOP, PD_X + 1.11, M6_Y)
+    box(cell, POLY, PD_X + 0.34, M6_Y + 0.45, PD_X + 0.9, PD_ANA_Y + 0.2)
+    gate_contact(cell, PD_X + 0.75, PD_ANA_Y)
+    via(cell, 1, PD_X + 0.75, PD_ANA_Y)
+
+    # local pd_n: the NMOS of the inverter in the band, its source on the
+    # left, and the PMOS above the mirror row in an extension of its n-well
+    place(cell, pcells.device("nmos", w="0.3u", l="0.13u", ng=1), INV_X, M6_Y)
+    box(cell, m1, INV_X + 0.07, RAIL_TOP, INV_X + 0.23, M6_Y)
+    box(cell, POLY, INV_X + 0.01, M6_Y + 0.45, INV_X + 0.47, PD_ANA_Y + 0.2)
+    gate_contact(cell, INV_X + 0.16, PD_ANA_Y)
+    via(cell, 1, INV_X + 0.16, PD_ANA_Y)
+    box(cell, m1, INV_X + 0.58, M6_Y + 0.3, INV_X + 0.74, 6.0)
+    via(cell, 1, INV_X + 0.66, 6.0)
+    box(cell, m2, INV_X + 0.46, 5.8, INV_X + 0.86, PDN_Y + 0.2)
+
+    place(cell, pcells.device("pmos", w="0.6u", l="0.13u", ng=1), INVP_X, INVP_Y)
+    box(cell, NWELL, INVP_X - 0.4, ROW_Y + 4.2, INVP_X + 1.3, INVP_Y + 1.0)
+    box(cell, m1, ROW_X + 0.07 + ROW_PITCH * len(ROW), ROW_Y + 4.0, ROW_X + 0.23 + ROW_PITCH * len(ROW), INVP_Y + 0.6)
+    box(cell, m1, INVP_X + 0.58, INVP_Y + 0.4, ROW_X + 0.23 + ROW_PITCH * len(ROW), INVP_Y + 0.6)
+    box(cell, POLY, INVP_X + 0.34, INVP_Y + 0.78, INVP_X + 0.47, PD_ANA_UP + 0.15)
+    box(cell, POLY, INVP_X + 0.34, PD_ANA_UP - 0.15, INVP_X + 0.85, PD_ANA_UP + 0.15)
+    gate_contact(cell, INVP_X + 0.7, PD_ANA_UP)
+    stack(cell, 1, 4, INVP_X + 0.7, PD_ANA_UP)
+    box(cell, m1, INVP_X + 0.07, INVP_Y + 0.6, INVP_X + 0.23, PDN_Y)
+    via(cell, 1, INVP_X + 0.15, PDN_Y)
+
+    # pd_ana: band line on Metal2, up at the right edge and back on Metal4
+    box(cell, m2, PD_X + 0.35, PD_ANA_Y - 0.2, WIDTH, PD_ANA_Y + 0.2)
+    stack(cell, 2, 4, PD_ANA_X, PD_ANA_Y)
+    box(cell, m4, PD_ANA_X - 0.2, PD_ANA_Y - 0.2, PD_ANA_X + 0.2, PD_ANA_UP + 0.2)
+    box(cell, m4, INVP_X + 0.5, PD_ANA_UP - 0.2, PD_ANA_X + 0.2, PD_ANA_UP + 0.2)
+
+    # pd_n: foot gate column on Metal1, line on Metal2 to the inverter and
+    # the C_c switch
+    box(cell, m1, PDN_X - 0.15, M6_Y + 1.02, PDN_X + 0.15, PDN_Y)
+    via(cell, 1, PDN_X, PDN_Y)
+    box(cell, m2, INVP_X - 0.05, PDN_Y - 0.2, INV_X + 0.86, PDN_Y + 0.2)
+
+    # C_c switch, out1 on the left strip and zin on the right
+    place(cell, pcells.device("nmos", w="2u", l="0.13u", ng=1), CS_X, CS_Y)
+    box(cell, POLY, CS_X + 0.25, CS_Y + 2.1, CS_X + 0.56, PDN_Y + 0.15)
+    gate_contact(cell, CS_X + 0.405, PDN_Y)
+    via(cell, 1, CS_X + 0.405, PDN_Y)
+    via(cell, 1, CS_X + 0.15, CS_Y + 0.4)
+    box(cell, m1, CS_X + 0.58, RZ_Y + 0.02, RZ_X - 12.63, RZ_Y + 0.48)
+
+    # nulling resistor R_z, straight, zin at its left head
     place(cell, pcells.device("rppd", w="0.5u", l="12.5u", b=0), RZ_X, RZ_Y, turned=True)
 
-    # out1: gate of xm6, drain of xmpd, R_z
+    # out1: gate of xm6, drain of xmpd, C_c switch
     box(cell, m1, OUT1_X - 0.15, M6_Y + 0.39, OUT1_X + 0.15, 5.15)
-    box(cell, m1, OUT1_X - 0.15, PD_Y + 0.05, PD_X + 0.23, M6_Y + 0.45)
     stack(cell, 1, 3, OUT1_X, 4.95)
+    box(cell, m2, OUT1_X - 0.2, 4.755, PD_X + 0.35, 5.145)
+    box(cell, m1, PD_X + 0.07, M6_Y + 0.3, PD_X + 0.23, 4.95)
+    via(cell, 1, PD_X + 0.15, 4.95)
+    box(cell, m2, CS_X - 0.05, 4.755, CS_X + 0.35, CS_Y + 0.6)
     box(cell, m3, 1.0, 4.7, OUT1_X, 5.2)
     via(cell, 2, 1.2, 4.95)
     box(cell, m2, 1.0, 4.7, 1.4, 11.8)
@@ -229,7 +302,7 @@ def draw(labels=True):
     # comp: R_z right head to the top-plate tap
     rz_head = RZ_X + 0.28
     via(cell, 1, rz_head, RZ_Y + 0.25)
-    box(cell, m2, rz_head - 0.2, RZ_Y + 0.05, rz_head + 0.2, TAP_Y + 0.3)
+    box(cell, m2, rz_head - 0.2, TAP_Y - 0.3, rz_head + 0.2, RZ_Y + 0.45)
     via(cell, 2, rz_head, TAP_Y)
     box(cell, m3, TAP_X - 0.35, TAP_Y - 0.3, rz_head + 0.35, TAP_Y + 0.3)
     place(cell, pcells.device("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2), TAP_X, TAP_Y)
@@ -261,7 +334,7 @@ def draw(labels=True):
     ends = {"vdd": VDD_DROP + 0.5, "vss": VDD_DROP + 0.5, "rise": gates[0] + PAD / 2, "vbp": vbp + 0.2, "out1": 1.4}
     pins = {net: (m3, (0.0, y0, ends[net], y1)) for net, (y0, y1) in STUBS.items()}
     pins["out"] = (m3, (RISERS[-1] + 2.0, 5.5, WIDTH, 6.5))
-    pins["pd_ana"] = (m2, (PD_X + 0.4, PD_Y + 0.5, WIDTH, PD_Y + 1.0))
+    pins["pd_ana"] = (m2, (PD_X + 0.35, PD_ANA_Y - 0.2, WIDTH, PD_ANA_Y + 0.2))
     for layer, (x0, y0, x1, y1) in pins.values():
         box(cell, layer, x0, y0, x1, y1)
     if labels:

@@ -65,6 +65,22 @@ def overshoot(time, value, start):
     return max(0.0, float(np.max((after - after[-1]) * np.sign(step))))
 
 
+def excursion(time, value, start):
+    """How far the trace leaves the span between its value at start and its final value, in volts.
+
+    An overshoot past the final value and a dip below the starting value
+    count alike. A trace that stays inside the span gives 0.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must rise through at least two samples")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    after = value[time >= start]
+    low, high = sorted((after[0], after[-1]))
+    return max(0.0, float(np.max(after - high)), float(np.max(low - after)))
+
+
 def slew_rate(time, value, start, low=0.2, high=0.8):
     """Mean rate of the step between low and high shares of it, in volts a second, signed."""
     time, value = np.asarray(time, float), np.asarray(value, float)
@@ -100,14 +116,38 @@ def largest(figures):
     return max(figures.items(), key=lambda item: item[1])
 
 
-def measure(path, args):
-    """Settling time in us, overshoot in mV and slew rate in V/us of one table, None where not asked."""
-    data = read(path, ["time", args.column])
-    time, value = data["time"], data[args.column]
-    seconds = settling_time(time, value, args.start, args.band, args.share, args.settled_for)
-    passed = overshoot(time, value, args.start) * 1e3 if args.overshoot_name else None
-    rate = abs(slew_rate(time, value, args.start)) * 1e-6 if args.slew_name else None
+def window(path, column, stop=None):
+    """Time and value of one table, cut at stop where given."""
+    data = read(path, ["time", column])
+    time, value = data["time"], data[column]
+    if stop is None:
+        return time, value
+    if not time[0] < stop <= time[-1]:
+        raise MeasureError(f"stop {stop:g} s lies outside the run")
+    kept = time <= stop
+    return time[kept], value[kept]
+
+
+def measure(path, start, stop, args):
+    """Settling time in us, overshoot or excursion in mV and slew rate in V/us of one table, None where not asked."""
+    time, value = window(path, args.column, stop)
+    seconds = settling_time(time, value, start, args.band, args.share, args.settled_for)
+    passed = overshoot(time, value, start) * 1e3 if args.overshoot_name else None
+    if args.excursion_name:
+        passed = excursion(time, value, start) * 1e3
+    rate = abs(slew_rate(time, value, start)) * 1e-6 if args.slew_name else None
     return seconds * 1e6, passed, rate
+
+
+def per_table(values, count, what):
+    """One value for every table, from a single value or one a table."""
+    if values is None:
+        return [None] * count
+    if len(values) == 1:
+        return values * count
+    if len(values) != count:
+        raise MeasureError(f"give one {what} for all tables or one for each")
+    return values
 
 
 def main(argv=None):
@@ -117,12 +157,15 @@ def main(argv=None):
     parser.add_argument("--worst-name", help="also print the largest settling time of all tables under this name")
     parser.add_argument("--worst-overshoot-name", help="also print the largest overshoot of all tables under this name")
     parser.add_argument("--column", required=True)
-    parser.add_argument("--start", type=float, required=True, help="seconds")
+    parser.add_argument("--start", type=float, nargs="+", required=True, help="seconds, one for all tables or one a table")
+    parser.add_argument("--stop", type=float, nargs="+", help="seconds, end of the window, one for all tables or one a table")
     parser.add_argument("--band", type=float, help="volts")
     parser.add_argument("--share", type=float, help="of the final value")
     parser.add_argument("--settled-for", type=float, help="seconds inside the band before the end")
     parser.add_argument("--name", required=True, help="figure printed, in us")
     parser.add_argument("--overshoot-name", help="also print the overshoot under this name, in mV")
+    parser.add_argument("--excursion-name", help="also print how far the trace leaves the span from its start to its final value, in mV")
+    parser.add_argument("--worst-excursion-name", help="also print the largest excursion of all tables under this name")
     parser.add_argument("--slew-name", help="also print the 20 to 80 %% slew rate under this name, in V/us")
     args = parser.parse_args(argv)
     if args.names is None and len(args.tables) > 1 or args.names is not None and len(args.names) != len(args.tables):
@@ -131,26 +174,35 @@ def main(argv=None):
         parser.error("give each table a name of its own")
     if args.worst_overshoot_name and not args.overshoot_name:
         parser.error("--worst-overshoot-name needs --overshoot-name")
+    if args.worst_excursion_name and not args.excursion_name:
+        parser.error("--worst-excursion-name needs --excursion-name")
+    if args.overshoot_name and args.excursion_name:
+        parser.error("give either --overshoot-name or --excursion-name")
 
     try:
+        starts = per_table(args.start, len(args.tables), "start")
+        stops = per_table(args.stop, len(args.tables), "stop")
         found = {}
         for index, path in enumerate(args.tables):
             case = args.names[index] if args.names else None
-            found[case] = measure(path, args)
+            found[case] = measure(path, starts[index], stops[index], args)
         worst = largest({case: seconds for case, (seconds, _, _) in found.items()}) if args.worst_name else None
-        worst_passed = largest({case: passed for case, (_, passed, _) in found.items()}) if args.worst_overshoot_name else None
+        worst_passed = None
+        if args.worst_overshoot_name or args.worst_excursion_name:
+            worst_passed = largest({case: passed for case, (_, passed, _) in found.items()})
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     for case, (seconds, passed, rate) in found.items():
-        for name, value in ((args.name, seconds), (args.overshoot_name, passed), (args.slew_name, rate)):
+        passed_name = args.overshoot_name or args.excursion_name
+        for name, value in ((args.name, seconds), (passed_name, passed), (args.slew_name, rate)):
             if value is not None:
                 show(case_name(name, case) if case else name, value)
     if worst is not None:
         show(args.worst_name, worst[1])
     if worst_passed is not None:
-        show(args.worst_overshoot_name, worst_passed[1])
+        show(args.worst_overshoot_name or args.worst_excursion_name, worst_passed[1])
     return 0
 
 

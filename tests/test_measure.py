@@ -11,7 +11,8 @@ import pytest
 
 from measure.dc_error import errors_at, worst
 from measure.margin import phase_margin, worst_margin
-from measure.settle import case_name, largest, overshoot, settling_time, slew_rate
+from measure.departure import departure
+from measure.settle import case_name, excursion, largest, overshoot, settling_time, slew_rate
 from measure.table import MeasureError, read
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -129,6 +130,47 @@ def test_largest_in_both_orders():
     assert largest({"low": 0.0, "high": -1.0}) == ("low", 0.0)
     with pytest.raises(MeasureError):
         largest({})
+
+
+def test_excursion_counts_overshoot_and_dip():
+    time, value = ringing()
+    assert excursion(time, value, 2e-6) == pytest.approx(overshoot(time, value, 2e-6), rel=1e-9)
+    assert excursion(time, 0.5 - value, 2e-6) == pytest.approx(overshoot(time, value, 2e-6), rel=1e-9)
+    # a dip to 50 mV, 50 mV below the start of a rising step
+    time, value = exponential()
+    value = value.copy()
+    value[(time > 2.05e-6) & (time < 2.1e-6)] = 0.05
+    assert excursion(time, value, 2e-6) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_excursion_of_a_clean_step_is_zero():
+    time, value = exponential()
+    assert excursion(time, value, 2e-6) == 0
+    assert excursion(time, 0.5 - value, 2e-6) == 0
+
+
+def test_excursion_start_outside_the_run_fails():
+    time, value = exponential()
+    with pytest.raises(MeasureError):
+        excursion(time, value, 40e-6)
+
+
+def test_departure_of_a_kick():
+    # 0.1 V level kicked down by 120 mV at 5 us for 50 ns
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.full_like(time, 0.1)
+    value[(time > 5e-6) & (time < 5.05e-6)] = -0.02
+    assert departure(time, value, 4e-6, 6e-6) == pytest.approx(0.12, rel=1e-9)
+    assert departure(time, value, 5.5e-6, 6e-6) == 0
+    assert departure(time, 0.5 - value, 4e-6, 6e-6) == pytest.approx(0.12, rel=1e-9)
+
+
+def test_departure_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.zeros_like(time)
+    for start, stop in ((9e-6, 11e-6), (-1e-6, 1e-6), (6e-6, 5e-6)):
+        with pytest.raises(MeasureError):
+            departure(time, value, start, stop)
 
 
 def test_slew_rate_halves_with_a_slower_ramp():
@@ -341,3 +383,68 @@ def test_settle_command_line_needs_a_name_for_each_table():
     for names in ([], ["low"], ["low", "low"]):
         result = run("settle", CASES / "wake_low.txt", CASES / "wake_low.txt", *(["--names", *names] if names else []), *WAKE)
         assert result.returncode != 0 and "wake_us" not in result.stdout
+
+
+def power_cycle(dip=0.0):
+    """Wake to 0.1 V at 3 us, a 3 us power-down from 11 us, wake again at 14 us."""
+    time = np.linspace(0, 22e-6, 22001)
+    first = 0.1 * (1 - np.exp(-np.clip(time - 3e-6, 0, None) / 0.5e-6))
+    down = 0.1 * np.exp(-np.clip(time - 11e-6, 0, None) / 5e-6)
+    value = np.where(time < 11e-6, first, down)
+    level = np.interp(14e-6, time, value)
+    again = 0.1 - (0.1 - level) * np.exp(-np.clip(time - 14e-6, 0, None) / 0.5e-6)
+    value = np.where(time < 14e-6, value, again)
+    value[(time > 14.1e-6) & (time < 14.2e-6)] -= dip
+    return time, value
+
+
+def test_settle_command_line_of_two_windows(tmp_path):
+    # the first wake ends at the power-down, the second runs to the end
+    clean = write_trace(tmp_path / "clean.txt", *power_cycle())
+    dipped = write_trace(tmp_path / "dipped.txt", *power_cycle(dip=0.04))
+    args = ["--column", "v(pad)", "--band", "1e-3", "--settled-for", "2e-6", "--name", "wake_us",
+            "--excursion-name", "glitch_mv", "--worst-name", "wake_us", "--worst-excursion-name", "glitch_mv"]
+    result = run("settle", clean, clean, dipped, "--names", "first", "again", "dipped",
+                 "--start", "3e-6", "14e-6", "14e-6", "--stop", "11e-6", "22e-6", "22e-6", *args)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["wake_first_us"] == pytest.approx(0.5 * np.log(100), rel=1e-2)
+    assert found["glitch_first_mv"] == 0
+    level = 0.1 * np.exp(-3 / 5)
+    assert found["wake_again_us"] == pytest.approx(0.5 * np.log((0.1 - level) / 1e-3), rel=1e-2)
+    # the dip starts 0.1 us into the rise back from the level
+    dipped_to = 0.1 - (0.1 - level) * np.exp(-0.1 / 0.5) - 0.04
+    assert found["glitch_dipped_mv"] == pytest.approx(1e3 * (level - dipped_to), rel=2e-2)
+    assert found["glitch_mv"] == found["glitch_dipped_mv"]
+    swapped = figures(run("settle", dipped, clean, clean, "--names", "dipped", "again", "first",
+                          "--start", "14e-6", "14e-6", "3e-6", "--stop", "22e-6", "22e-6", "11e-6", *args).stdout)
+    assert swapped == found
+
+
+def test_settle_command_line_fails_on_a_window_outside_the_run_or_a_count_mismatch(tmp_path):
+    clean = write_trace(tmp_path / "clean.txt", *power_cycle())
+    args = ["--column", "v(pad)", "--band", "1e-3", "--name", "wake_us"]
+    for window in (["--start", "3e-6", "--stop", "30e-6"], ["--start", "3e-6", "14e-6", "3e-6"]):
+        result = run("settle", clean, clean, "--names", "a", "b", *window, *args)
+        assert result.returncode != 0 and "wake_a_us" not in result.stdout
+
+
+def test_departure_command_line_takes_the_worst(tmp_path):
+    clean = write_trace(tmp_path / "clean.txt", *power_cycle())
+    time, value = power_cycle()
+    value[(time > 11.01e-6) & (time < 11.05e-6)] -= 0.12
+    kicked = write_trace(tmp_path / "kicked.txt", time, value)
+    args = ["--column", "v(pad)", "--start", "11e-6", "--stop", "11.2e-6", "--name", "entry_mv", "--worst-name", "entry_mv"]
+    found = figures(run("departure", clean, kicked, "--names", "clean", "kicked", *args).stdout)
+    # the clean trace only decays, 0.1 V over 5 us for 0.2 us
+    assert found["entry_clean_mv"] == pytest.approx(100 * (1 - np.exp(-0.2 / 5)), rel=1e-2)
+    assert found["entry_mv"] == found["entry_kicked_mv"] > 120
+    swapped = figures(run("departure", kicked, clean, "--names", "kicked", "clean", *args).stdout)
+    assert swapped == found
+
+
+def test_departure_command_line_fails_on_a_garbled_or_missing_table(tmp_path):
+    args = ["--column", "v(pad)", "--start", "1e-6", "--stop", "2e-6", "--name", "entry_mv"]
+    for bad in (CASES / "garbled.txt", tmp_path / "none.txt"):
+        result = run("departure", CASES / "wake_low.txt", bad, "--names", "low", "bad", *args)
+        assert result.returncode != 0 and "entry_mv" not in result.stdout
