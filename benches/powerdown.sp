@@ -1,8 +1,9 @@
 * powerdown.sp  pad current of the powered-down tap
 * ----------------------------------------------------------------------------
-* Two copies of the tap without its control, powered down with every channel
-* open, hold the pad at 0.1 V and at VDD - 0.65 V. A current the tap sinks
-* from the pad is positive.
+* Three copies of the tap without its control, powered down with every
+* channel open, hold the pad at 0.1 V, at VDD - 0.65 V and at vdd. A current
+* the tap sinks from the pad is positive. The row takes the larger of the
+* first two, and the figure at vdd is stated.
 
 .param vdd=1.2
 .include ../cells/lyntap_mux.spice
@@ -44,6 +45,14 @@ xcore_hi  bus_hi out_hi out_hi vbp_hi pd_ana pd_n_hi vdd 0              lyntap_c
 xiso_hi   out_hi pad_hi vdd 0 lyntap_iso
 vpad_hi   pad_hi 0      {vdd - 0.65}
 
+* tap with the pad at vdd
+ibias_vd  ibias_vd 0    1u
+xmux_vd   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_vd vdd 0  lyntap_mux
+xbias_vd  ibias_vd vbp_vd pd_ana pd_n_vd vdd 0                          lyntap_bias
+xcore_vd  bus_vd out_vd out_vd vbp_vd pd_ana pd_n_vd vdd 0              lyntap_core
+xiso_vd   out_vd pad_vd vdd 0 lyntap_iso
+vpad_vd   pad_vd 0      {vdd}
+
 * rshunt gives the floating bus and the idle core nodes a DC path
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
@@ -51,7 +60,8 @@ set num_threads=1
 op
 let sunk_low_na = -1e9 * i(vpad_lo)
 let sunk_high_na = -1e9 * i(vpad_hi)
+let sunk_vdd_na = -1e9 * i(vpad_vd)
 let pad_leak_na = (abs(sunk_low_na) + abs(sunk_high_na) + abs(abs(sunk_low_na) - abs(sunk_high_na))) / 2
-print sunk_low_na sunk_high_na pad_leak_na
+print sunk_low_na sunk_high_na sunk_vdd_na pad_leak_na
 .endc
 .end
