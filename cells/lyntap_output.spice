@@ -6,8 +6,7 @@
 
 * driver
 xm6     out   out1  foot  vss sg13_lv_nmos w=10u   l=0.4u ng=2 $ two 5 um fingers: out1 keeps 150 mV at fast_hot with 0.43 V in, and xm1 keeps 148 mV of V_SD at sf, 125 C, 1.08 V with 0.1 V in, both above 4 U_T
-
-xmfoot  foot  pdn   vss   vss sg13_lv_nmos w=20u   l=0.13u ng=4 $ foot switch: stacked under xm6 it holds the off driver's leakage to a few nA at fast_hot; short and wide, so its drop at full sink is a few mV
+xmfoot  foot  pdn   vss   vss sg13_lv_nmos w=20u   l=0.13u ng=4 $ foot switch, off in power-down: the stack holds the pad current under 50 nA at fast_hot; short and wide, so it drops only a few mV
 
 * load, eight units of the vbp mirror
 xm7a    out   vbp   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ unit 4/2 of lyntap_bias, 1 uA each
@@ -30,8 +29,11 @@ xmdum2  vdd   vdd   vdd   vdd sg13_lv_pmos w=4u    l=2u    $ dummy at the right 
 xmol    olim  vbp   vdd   vdd sg13_lv_pmos w=64u   l=2u  ng=16 $ sixteen 4/2 units of the vbp mirror cap the share at 16 uA
 xmob    out   rise  olim  vdd sg13_lv_pmos w=6u    l=1u  ng=4  $ 12 to 14 uA at full boost, about 4 times the tail's share; small gate on the rise line
 
+* The C_c switch opens in power-down, so C_c keeps its charge and the step
+* of out1 to vss does not reach the pad. Its on-resistance adds to R_z.
+
 * Miller network
-xmcs    out1  pdn   zin   vss sg13_lv_nmos w=2u    l=0.13u $ opens C_c in power-down so it keeps its charge; about 0.5 kOhm in series with R_z
+xmcs    out1  pdn   zin   vss sg13_lv_nmos w=2u    l=0.13u $ 0.65 kOhm at typical, 1.4 kOhm at slow_cold, small against R_z
 xrz     zin   comp  vss       rppd         w=0.5u  l=12.5u b=0 $ 6.5 kOhm near 1/g_m6, moves the zero into the left half plane
 xcc1    comp  out             cap_cmim     w=46.5u l=46.5u     $ 3.25 pF, half of C_c; bottom plate on out, the low-impedance side
 xcc2    comp  out             cap_cmim     w=46.5u l=46.5u     $ second equal unit
