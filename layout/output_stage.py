@@ -30,9 +30,9 @@ TEXT      = 25
 # ============================================================================
 # Devices sit in one band along the bottom, the PMOS on the left and the
 # NMOS on the right, under the two C_c units. R_z, the C_c switch and the
-# PMOS of the local inverter sit above the band. The top plates are
-# tapped in the gap between the units. Every length is in um, from the lower
-# left corner of the cell.
+# PMOS of the local inverter sit above the band. The top plates are tapped
+# in the gap between the units. Every length is in um, from the lower left
+# corner of the cell.
 
 # C_c units: MIM corner x, out riser x
 CAPS = [
