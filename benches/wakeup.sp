@@ -3,7 +3,9 @@
 * Reset is released with pd asserted, so the tap stays down and the clock
 * gate stays shut. pd then falls, and the burst at 3 us clears pd_ana on its
 * first edge and closes channel 0 on the next. The running tap is powered
-* down by the burst at 11.5 us and woken by the burst at 14.5 us.
+* down by the burst at 11.6 us and woken by the burst at 14.6 us. With the
+* bursts 0.1 us earlier the run at fast_hot with 50 pF stopped with
+* 'Timestep too small' on ibias at the edge that closes the channel.
 
 .param vdd=1.2 cload=20p
 .param level=1
@@ -18,14 +20,14 @@ vsrc3   src3  0     {v3}
 
 * control sequence
 vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
-vpd     pd_src   0  pwl(0 0 1u {vdd} 2.5u {vdd} 2.501u 0 11u 0 11.001u {vdd} 14u {vdd} 14.001u 0)
+vpd     pd_src   0  pwl(0 0 1u {vdd} 2.5u {vdd} 2.501u 0 11.1u 0 11.101u {vdd} 14.1u {vdd} 14.101u 0)
 vsel0   sel0_src 0  0
 vsel1   sel1_src 0  0
 
 * three clock bursts of five cycles, one source each in series
 vclk1   clk_a    0     pulse(0 {vdd} 3u 0.2n 0.2n 9.8n 20n 5)
-vclk2   clk_b    clk_a pulse(0 {vdd} 11.5u 0.2n 0.2n 9.8n 20n 5)
-vclk3   clk_src  clk_b pulse(0 {vdd} 14.5u 0.2n 0.2n 9.8n 20n 5)
+vclk2   clk_b    clk_a pulse(0 {vdd} 11.6u 0.2n 0.2n 9.8n 20n 5)
+vclk3   clk_src  clk_b pulse(0 {vdd} 14.6u 0.2n 0.2n 9.8n 20n 5)
 
 * rshunt puts 1 TOhm from every node to ground. Without it the route bench
 * at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
@@ -46,7 +48,7 @@ foreach case 1 2 3 4 5 6
   alterparam cload = $loads[$case]
   reset
   save v(pad) v(xdut.vbp)
-  tran 5n 22.5u
+  tran 5n 22.6u
   wrdata wakeup_{$name}.txt v(pad) v(xdut.vbp)
   destroy all
 end
