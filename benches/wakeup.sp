@@ -3,9 +3,7 @@
 * Reset is released with pd asserted, so the tap stays down and the clock
 * gate stays shut. pd then falls, and the burst at 3 us clears pd_ana on its
 * first edge and closes channel 0 on the next. The running tap is powered
-* down by the burst at 11.6 us and woken by the burst at 14.6 us. With the
-* bursts 0.1 us earlier the run at fast_hot with 50 pF stopped with
-* 'Timestep too small' on ibias at the edge that closes the channel.
+* down by the burst at 11.6 us and woken by the burst at 14.6 us.
 
 .param vdd=1.2 cload=20p
 .param level=1
