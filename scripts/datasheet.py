@@ -98,7 +98,8 @@ class Run:
 # control run counts two cores at -j 1.
 RUNS = (
     Run("model", CONFIG, ("model",), True, 2, 2),
-    Run("corners", CONFIG, ("route", "stability", "wakeup", "boost", "bad_input", "operating", "powerdown", "switch"), True, 2, 2),
+    Run("corners", CONFIG, ("route", "stability", "wakeup", "boost", "bad_input", "operating", "powerdown", "switch",
+                            "selected", "change"), True, 2, 2),
     Run("rows", CONFIG, ("quiescent", "leakage", "dc_error", "offset"), False, 2, 2),
     Run("ctrl", CONFIG, ("ctrl_bench", "ctrl_flow"), False, 1, 2),
     Run("extra", EXTRA_CONFIG, ("boost_sweep", "tail_op"), True, 2, 2),
@@ -672,8 +673,16 @@ SIGNAL = [
     ("Supply current of bias and core", "0.3 V in, at rest", "stability", "idd_mid_ua", "20p", "uA", 2, 1),
     ("Wake-up to 1 mV at the pad", f"from pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
     ("Start-up of vbp to 1 %", "the same", "wakeup", "bias_start_us", None, "us", 2, 1),
-    ("Pad glitch on wake-up", "the same", "wakeup", "glitch_mv", None, "mV", 1, 1),
+    ("Pad excursion on waking", "the same, both wakes", "wakeup", "glitch_mv", None, "mV", 1, 1),
+    ("Pad excursion entering power-down", "first 0.2 us, the same cases", "wakeup", "entry_mv", None, "mV", 1, 1),
     ("Pad current in power-down", "larger of the pad at 0.1 V and at VDD - 0.65 V, sunk", "powerdown", "pad_leak_na", None, "nA", 2, 1),
+    ("Pad current in power-down", "pad at vdd, sunk", "powerdown", "sunk_vdd_na", None, "nA", 2, 1),
+    ("Current into the selected node", "larger of the node at 0.1 V and at VDD - 0.65 V", "selected", "selected_na", None, "nA", 3, 1),
+    ("Charge into a node at a change of channel", "released and selected node, nodes at one level, 10 kOhm with 1 pF", "change", "charge_fc", None, "fC", 2, 1),
+    ("Charge into the selected node at a change", "from 0.1 V to VDD - 0.65 V, the bus's own charge", "change", "selected_step_fc", None, "fC", 1, 1),
+    ("Lowest bus level in the break", "the same changes", "change", "bus_low_mv", None, "mV", 0, 1),
+    ("Pad excursion at a change of channel", "nodes at one level", "change", "pad_kick_mv", None, "mV", 2, 1),
+    ("Largest closed switch resistance", "over the input range", "switch", "r_max_kohm", None, "kOhm", 0, 1),
     ("Closed switch resistance", "node at 0.1 V", "switch", "r_low_kohm", None, "kOhm", 1, 1),
     ("Closed switch resistance", "node at 0.3 V", "switch", "r_mid_kohm", None, "kOhm", 1, 1),
     ("Closed switch resistance", "node at VDD - 0.65 V", "switch", "r_top_kohm", None, "kOhm", 1, 1),
@@ -710,33 +719,53 @@ def signal_table(rows):
     return table(["Figure", "Condition", "Least", "Typical", "Greatest", "Unit", "Limit", "Source"], lines)
 
 
+WAKE_EVENTS = (("first", "", "Wake-up after power-up"), ("again", "again_", "Wake-up after 3 us of power-down"))
+
+
 def wakeup_section():
-    lines = []
-    for corner in CORNERS:
-        for level, shown_level in WAKE_LEVELS:
-            cells = []
-            for load in LOADS:
-                case = f"{level}_{load}"
-                cells += [fixed(figure("corners", "wakeup", f"wake_{case}_us", corner), 2),
-                          fixed(figure("corners", "wakeup", f"glitch_{case}_mv", corner), 1)]
-            lines.append([corner, shown_level, *cells])
-    header = ["Corner", "Node"] + [f"{heading}, {picofarads(load)}" for load in LOADS for heading in ("Wake-up (us)", "Glitch (mV)")]
-    glitch = {corner: figure("corners", "wakeup", "glitch_mv", corner) for corner in CORNERS}
-    worst_corner, worst = largest(glitch)
+    header = ["Corner", "Node"] + [f"{heading}, {picofarads(load)}" for load in LOADS for heading in ("Time (us)", "Excursion (mV)")]
+    tables = []
+    for _, prefix, title in WAKE_EVENTS:
+        lines = []
+        for corner in CORNERS:
+            for level, shown_level in WAKE_LEVELS:
+                cells = []
+                for load in LOADS:
+                    case = f"{prefix}{level}_{load}"
+                    cells += [fixed(figure("corners", "wakeup", f"wake_{case}_us", corner), 2),
+                              fixed(figure("corners", "wakeup", f"glitch_{case}_mv", corner), 1)]
+                lines.append([corner, shown_level, *cells])
+        tables.append(f"{title}:\n\n{table(header, lines)}")
+    entry = [[corner, shown_level, *(fixed(figure("corners", "wakeup", f"entry_{level}_{load}_mv", corner), 1) for load in LOADS)]
+             for corner in CORNERS for level, shown_level in WAKE_LEVELS]
+    first = {corner: max(figure("corners", "wakeup", f"glitch_{level}_{load}_mv", corner)
+                         for level, _ in WAKE_LEVELS for load in LOADS) for corner in CORNERS}
+    again = {corner: max(figure("corners", "wakeup", f"glitch_again_{level}_{load}_mv", corner)
+                         for level, _ in WAKE_LEVELS for load in LOADS) for corner in CORNERS}
+    entries = {corner: figure("corners", "wakeup", "entry_mv", corner) for corner in CORNERS}
+    first_corner, first_worst = largest(first)
+    again_corner, again_worst = largest(again)
+    entry_corner, entry_worst = largest(entries)
     pad = {corner: figure("corners", "powerdown", "pad_leak_na", corner) for corner in CORNERS}
     pad_corner, pad_worst = largest(pad)
-    sunk = [[corner, fixed(figure("corners", "powerdown", "sunk_low_na", corner), 3),
-             fixed(figure("corners", "powerdown", "sunk_high_na", corner), 3)] for corner in CORNERS]
+    sunk = [[corner, *(fixed(figure("corners", "powerdown", name, corner), 3) for name in ("sunk_low_na", "sunk_high_na", "sunk_vdd_na"))]
+            for corner in CORNERS]
     return f"""\
-The wakeup bench releases reset with pd asserted, then clears pd at 3 us and closes channel 0 one clock edge after pd_ana falls. It wakes the tap six times at each corner, to a node at each end of the input range with each of three pad loads, and measures the time from 3 us until the pad last enters the 1 mV band around its final value. The glitch is the largest excursion of the pad past its final value in the direction of the step. The wakeup row judges the worst of the six cases. The table below gives every case, {bench_source("corners", "wakeup")}.
+The wakeup bench releases reset with pd asserted, then clears pd at 3 us and closes channel 0 one clock edge after pd_ana falls. The running tap is powered down by the clock burst at 11.6 us and woken again by the burst at 14.6 us. The bench runs this sequence six times at each corner, with a node at each end of the input range and each of three pad loads. Each wake-up time runs from its burst until the pad last enters the 1 mV band around its final value, and the excursion is the largest departure of the pad from the span between its level at the burst and its final value. The wakeup row judges the worst wake-up time of both wakes in the six cases. The tables below give every case, {bench_source("corners", "wakeup")}.
 
-{table(header, lines)}
+{tables[0]}
 
-Waking to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back. In power-down out1 is held at vss and the pad load pulls out to vss, so C_c holds no charge, and out1 follows out up until the driver turns on. The worst glitch is {worst:.0f} mV at {worst_corner}. The excursion appears at the pad only, never at the node, so a tester must read the pad no earlier than the wake-up time after pd is released.
+{tables[1]}
 
-In power-down every channel is open and the output stage is off. The powerdown bench holds the pad of the powered-down tap at 0.1 V and at VDD - 0.65 V. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The off driver carries it, so it grows with temperature and with a fast process, to {pad_worst:.0f} nA at {pad_corner}. At slow_cold the operating point of the powered-down tap converges only through ngspice's transient fallback, because its nodes hang on femtoampere leakage at -40 C, so the figures there are estimates.
+Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to {first_worst:.0f} mV at {first_corner}. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking again moves the pad by at most {again_worst:.0f} mV ({again_corner}). A tester must read the pad no earlier than the wake-up time after pd is released.
 
-{table(["Corner", "Pad at 0.1 V", "Pad at VDD - 0.65 V"], sunk)}"""
+Entering power-down, the pad only starts to fall into its 1 MOhm load, because C_c is cut off before out1 is pulled to vss. The table below gives the pad's largest step from its level in the first 0.2 us of power-down, in mV, {bench_source("corners", "wakeup")}. The largest is {entry_worst:.1f} mV at {entry_corner}.
+
+{table(["Corner", "Node", *(picofarads(load) for load in LOADS)], entry)}
+
+In power-down every channel is open and the output stage is off, with a foot switch under its driver. The powerdown bench holds the pad of the powered-down tap at 0.1 V, at VDD - 0.65 V and at vdd. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The row powerdown_pad holds the larger of the first two to {limit_text(row_on(config_entries("spec"), "powerdown.pad_leak_na"))}, and it reaches {pad_worst:.1f} nA at {pad_corner}. At slow_cold the operating point of the powered-down tap converges only through ngspice's transient fallback, because its nodes hang on femtoampere leakage at -40 C, so the figures there are estimates.
+
+{table(["Corner", "Pad at 0.1 V", "Pad at VDD - 0.65 V", "Pad at vdd"], sunk)}"""
 
 
 # ============================================================================
@@ -1195,9 +1224,11 @@ def limits_section(verdicts):
     return f"""\
 The input range is 0.1 V to VDD - 0.65 V, for a node behind at most 10 kOhm, with 5 to 50 pF parallel with 1 MOhm at the pad. The figures of this datasheet are simulated inside these conditions only, apart from the cases below.
 
+The pad is protected by the host's primary clamp in its pad cell. Behind R_iso, lyntap_iso holds a secondary clamp for the pair's gate at inn: a dpantenna from out to vdd, and a second dpantenna with its p+ on vss and its well on out, each 1.26 by 27.78 um, the size of one of the kit's own secondary diodes. The kit's dantenna, which its own secondary protection uses on the vss side, stops ngspice transients when its reverse voltage passes 3 n V_T, a level that out crosses inside the input range, so the well diode takes its place (Design failures, section 27). The well-to-substrate junction of the lower diode is a second diode in the same direction, which the extraction does not give. R_iso (rppd, 2 um wide) is the series element: it carries about 0.7 mA for each volt between the pad and out, about 2 mA while a primary clamp holds the pad at 5 V. That current was not checked against the kit's rating of rppd, and the clamping itself is not simulated, because the diode models are for reverse bias only.
+
 A selected node below the range is followed down as far as the output goes. At 0 V the pad sits at {max(pad.values()):.1f} mV or less, and the tail stays at {max(tail.values()):.3f} uA or less over the corners, because the loop stays closed and no boost flows (bad_input bench, schematic). The limiter that caps the boost is held by the boost_ceiling row of section 6, not by this case.
 
-A deselected node may sit at either rail. The bad_input bench holds one at 0 V and at vdd with the selected node at the top of the range, and at vdd once more with the selected node at the bottom, where the off PMOS sees the most drain voltage. The table below gives the current into that node in nA, schematic.
+A deselected node may sit at either rail. The bad_input bench takes every deselected node in turn to 0 V and to vdd, with channel 0 selected at the top of the range (channel 1 for node 0), and once more to vdd with the selected node at the bottom, where the off PMOS sees the most drain voltage. The table below gives the largest current into a node in each case in nA, {bench_source("corners", "bad_input")}.
 
 {table(["Corner", "Node at 0 V", "Node at vdd", "Node at vdd, selected at the bottom"], rails)}
 
