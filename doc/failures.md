@@ -281,3 +281,19 @@ The mux's own bench first took the switch bench's tolerances (reltol 1e-6, vntol
 With the mux simulated from its extraction, the settle bench at slow_cold and 50 pF stopped at 2.06 us, on the fourth clock edge of the select burst, with 'Timestep too small' on ibias, while the settle, route and change benches ran with a largest step of 10 ns (taken to cut their run time, which the 2 ns step of the released benches had set). The same run with the mux's schematic finished (3.67 us, overshoot 2.83 mV). Without the mux's coupling capacitors it finished, and maxord=2 or itl4=100 did not help.
 
 Fix: the settle, route and change benches take a largest step of 5 ns. The failing deck then finishes with the extracted mux at 3.67 us and 2.82 mV. Against the 2 ns step of the released bench the 10 ns step had given the same figures (3.826 against 3.825 us at typical, 8.34 against 8.32 mV of overshoot at 50 pF) in a fifth of the time.
+
+## 31. Power-down entry through C_c
+
+Entering power-down, xmpd pulled out1 to vss and C_c coupled the step into out, so the pad fell to -123 mV with the node at 0.1 V and 5 pF, and by 267 mV with the node at the top (wakeup deck with power-down entry, slow_cold, extracted core). Waking again overshot by 167 mV.
+
+Fix: a switch in series with C_c (xmcs, 2/0.13 um NMOS between out1 and R_z) opens in power-down, so C_c keeps the charge of the running tap, and a foot switch (xmfoot, 20/0.13 um in four fingers) under xm6 holds the off driver. Both are driven by a minimum inverter inside lyntap_output, because the benches that instantiate the output stage on its own (bad_input and the datasheet's tail operating point) use its seven ports. xmcs adds 0.65 kOhm at typical and 1.4 kOhm at slow_cold to R_z, and the model fit reads R_z as 7.05 kOhm. In the first 0.2 us of power-down the pad now moves by at most 17.0 mV at typical, 11.7 mV at slow_cold, 11.0 mV at slow_hot and 22.8 mV at fast_hot, all of it the pad's fall into its 1 MOhm load, and after the 3 us power-down it leaves its span by at most 30 mV (wakeup bench, extracted core, with the first clamp's diodes left out of a copy of lyntap_iso). The pad current in power-down falls from 404 nA to 31 nA at fast_hot with the pad at VDD - 0.65 V, and 52 nA with the pad at vdd (powerdown bench, extracted core).
+
+Not found: a way to charge C_c towards V_GS6 before the first wake after power-up. In power-down the first stage and vbp are off, so no node of the core sits near V_GS6, and a clamp from vdd would either charge comp to an undefined level or draw static current. The first wake keeps its excursion of up to 250 mV at slow_cold (0.1 V node, 5 pF), against the 50 mV aim.
+
+## 32. Wakeup bench step and length
+
+The wakeup bench with the power-down entry and the second wake runs 22.6 us a case instead of 14 us. With the largest step raised from 5 ns to 20 ns it stopped at slow_cold with 'Timestep too small' on ibias at 3.06 us, and on the first clamp's diodes during the supply ramp, so the 5 ns step is kept and the bench costs about three times the released one (361 s for the slow_cold run, extracted core). With the run ending 6 us after the second wake, the node at the top with 50 pF at slow_hot had not stayed 2 us in the band, so the measurement refused the run. The run now ends 8 us after the second wake.
+
+## 33. Second wake at fast_hot on ibias
+
+On the copy without the first clamp's diodes, the second wake at fast_hot with the top node and 50 pF stopped with 'Timestep too small' on ibias at the edge that closes the channel (the symptom of the design review, finding 17). Moving both bursts by 0.1 us only moved the stop. On the tree with the dpantenna clamp the same case ran to the end at every corner (wakeup bench, extracted tap), so the stop is a step-control hazard of the deck that this tree does not meet. It is recorded here because the cause was not found.
