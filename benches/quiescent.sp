@@ -32,7 +32,7 @@ xctrl   clk   rst_n sel0  sel1  pd    cch0  cch1  cch2  cch3  cpd   vddctrl 0 ly
 .control
 set num_threads=1
 save i(vdd) i(vddctrl)
-tran 2n 12u
+tran 5n 12u
 meas tran idd_avg avg i(vdd) from=10.5u to=12u
 meas tran ctrl_avg avg i(vddctrl) from=10.5u to=12u
 let idd_ua = -1e6 * idd_avg

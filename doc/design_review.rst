@@ -211,3 +211,45 @@ The tap with its drawn core, the model, the control's testbench and flow and the
      - Medium
      - Each channel is a thick-oxide NMOS of 0.5/0.45 um beside four 0.15/10 um lv NMOS in series and a 0.3/1 um lv PMOS, with its inverter. The mechanism at each rail was found with single devices first (design failures note, sections 16 to 18). The on-resistance is at most 1.69 MOhm (slow_cold, top of the range)
      - bad_input_leak at 0 V and at vdd (CI run: 1.03 nA at fast_hot); leakage 0.11 nA; route, settle and dc_error rows kept; fault first_switch (7.79 nA, caught)
+
+6. Review of the release
+------------------------
+
+The released tap was reviewed by reading its netlists, benches and run folders, and by runs outside CI with the core extracted and the mux, bias and isolation resistor on their schematics. Findings 23 to 25 concern the tap as a host chip uses it, with the channel changed and the tap powered down while the host runs. The table below lists each finding with its case, severity, the fix taken and the test or run that covers it. Figures named "CI run" come from the CI run of `.ci/run` on a clean clone recorded in the Run record, section 11, in which every analog block was simulated from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23. The closed switch draws 41 nA from the node it observes
+     - The four lv NMOS 0.15/10 um of the closed stack carry 6 um2 of thin oxide with vdd on the gate, whose tunnelling current returns only through the host's node: 41.2 nA at fast_hot with the node at 0.1 V
+     - High
+     - The mechanism was found with single devices (design failures note, section 24). A gate drive that follows the buffer output cannot serve both ends, because the stack needs vdd on its gate at slow_cold and already tunnels 2 nA with it at fast_hot. The lv NMOS stack is removed. Each channel is a thick-oxide NMOS 1/0.45 um beside an lv PMOS 1/1 um in an n-well of its own channel, tied to the node while the channel is closed (no body effect at the top of the range) and to vdd while it is open (no forward-biased drain from a node at vdd). No thin-oxide NMOS touches a node
+     - Own row selected_current, at most 2 nA at every corner with the node at 0.1 V and at VDD - 0.65 V (CI run: SELECTED_CI); bad_input_leak, leakage, route, settling, DC error and the switch resistance kept (largest 1.13 MOhm at slow_cold, 0.375 V)
+   * - 24. A channel change kicks the bus below ground and the host's nodes
+     - The stack's channel charge left onto the open bus in the break: the bus fell to -170 mV and 36 to 82 fC moved into the host's nodes
+     - Medium
+     - With the stack gone the change moves a few fC. A change bench, each node behind 10 kOhm with 1 pF, prints the charge into the released and the newly selected node, the bus's lowest and highest level in the break and the pad's excursion at every corner. A change from 0.1 V to the top moves the bus's own charge for the step (23 to 46 fC), which no switch can avoid
+     - change bench, stated row change_charge with 20 fC as the aim (CI run: CHANGE_CI)
+   * - 25. Entering power-down drives the pad below ground, and the stated glitch is not the worst
+     - xmpd pulled out1 to vss at once and C_c coupled the step into out: -123 mV at the pad with 5 pF, and waking again overshot by 167 mV. The bench woke only after power-up
+     - Medium
+     - A switch in series with C_c opens in power-down, so C_c keeps its charge (design failures note, section 31). The wakeup bench adds the entry into power-down of the running tap and a 3 us power-down followed by waking, at both ends of the range with 5, 20 and 50 pF, and prints every excursion. The first wake after power-up keeps its excursion, because C_c holds no charge then, and the documents give it as the true worst
+     - wakeup bench (CI run: WAKE_CI)
+   * - 26. bad_input_leak sees only channel 1
+     - The first_switch slip planted on channel 2 read 1.03 nA and passed
+     - Medium
+     - The bad_input bench takes every deselected node in turn to 0 V and to vdd and gives the largest current to the row. The fault first_switch is planted on channel 2, in the mux's layout as well as its schematic, since the tap's benches simulate the mux from its extraction (its switch NMOS drawn as a thin-oxide device)
+     - bad_input_leak (CI run: LEAK_CI); fault first_switch (CI run: FAULT_CI)
+   * - 27. The pad current in power-down is stated at one level
+     - With the pad at vdd the off driver sank 601 nA at fast_hot
+     - Low
+     - A foot switch of 20/0.13 um under the driver. Own row powerdown_pad holds the pad current in power-down to 50 nA at every corner with the pad at 0.1 V and at VDD - 0.65 V, and the powerdown bench prints the figure with the pad at vdd, which is stated
+     - powerdown_pad (CI run: PAD_CI)
+
+Two departures came with the drawing of the blocks. The secondary clamp's lower diode is a dpantenna with its well on out, not the kit's dantenna, because the dantenna model stops ngspice transients when out passes 3 n V_T of reverse bias, inside the input range (design failures note, section 27). The whole-circuit transients take a largest step of 5 ns instead of 2 ns, which gives the same figures in a fraction of the time, and the model's fit runs as a bench of its own for the model_margin row and its fault (Run record, section 11).
