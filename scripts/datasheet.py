@@ -774,16 +774,17 @@ In power-down every channel is open and the output stage is off, with a foot swi
 
 BLOCK_DIAGRAM = """\
 ```
- in0 ──┐                  ┌─────────────── lyntap_core ──────────────────┐
- in1 ──┤   lyntap_mux     │                                              │        lyntap_iso
- in2 ──┼── 4 x TG ── bus ─┼─► inp  lyntap_input ── out1 ──► lyntap_output├─ out ─┬─[ R_iso ]── pad
- in3 ──┘      ▲           │   inn ◄─────────────────────────────────────┐│       │
-              │ ch[3:0]   └──────────▲──────────────────────────────────┘┴───────┘
- sel[1:0] ─┐  │                      │ vbp, pd_ana, pd_n
+ in0 ──┐                  ┌─────────────── lyntap_core ──────────────────┐             lyntap_iso
+ in1 ──┤   lyntap_mux     │                                              │         ┌──────────────────────┐
+ in2 ──┼── 4 x TG ── bus ─┼─► inp  lyntap_input ── out1 ──► lyntap_output├─ out ─┬─┼─┬─[ R_iso ]──────────┼── pad
+ in3 ──┘      ▲           │   inn ◄─────────────────────────────────────┐│       │ │ ├─|>|─ vdd           │
+              │ ch[3:0]   └──────────▲──────────────────────────────────┘┴───────┘ │ └─|<|─ vss           │
+ sel[1:0] ─┐  │                      │ vbp, pd_ana, pd_n                           └──────────────────────┘
  pd ───────┼─► lyntap_ctrl ─ pd_ana ─► lyntap_bias ◄── ibias (1 uA drawn out of the pin)
  clk ──────┤
  rst_n ────┘
 ```"""
+
 
 PIN_ROWS = [
     ("in0, in1, in2, in3", "analog input", "Internal nodes, one of which is routed to the pad"),
@@ -976,7 +977,7 @@ def settling_section(steps, verdicts, plots_folder, plots):
     core = source(point_folder("model", "model", TYPICAL))
     header = ["Corner", "Load", "Transistors (us)", "Model (us)", "Model error (%)"]
     return f"""\
-The model bench fits the behavioural model at each corner from block runs of the transistors, then steps the node from 0.1 to 0.4 V at 20 us through the mux, once on the transistors and once on the model. The transistor run is the settle bench's deck on the {core}. The table below gives the settling time to 1 mV after the step and the model's error against the transistors.
+The model bench fits the behavioural model at each corner from block runs of the transistors, then steps the node from 0.1 to 0.4 V at 14 us through the mux, once on the transistors and once on the model. The transistor run is the settle bench's deck on the {core}. The table below gives the settling time to 1 mV after the step and the model's error against the transistors.
 
 {table(header, lines)}
 
@@ -993,7 +994,7 @@ The plot below gives the step at 20 pF at typical{"" if worst == TYPICAL else f"
 
 def margin_text(rows):
     """A paragraph on the fitted model's own phase margin at 50 pF, which an own row judges."""
-    row = row_on(rows, "model.pm_model_50p_deg")
+    row = row_on(rows, "model_fit.pm_model_50p_deg")
     margins = {corner: figure("model", "model", "pm_model_50p_deg", corner) for corner in CORNERS}
     (low, low_corner), typical, (high, high_corner) = spread(margins)
     return (f"The bench also closes the fitted model's own loop with 50 pF at the pad, in an .ac of the model alone. Its phase margin is "
