@@ -72,8 +72,11 @@ sizing: gmid
 # Simulation and sign-off
 # ============================================================================
 
+# The main function, the step, the loop and the boost at typical, a few
+# minutes on 8 cores. The wake-up, the supply current and every other row
+# are run by make test.
 sim: layout model
-	$(SIGNOFF) sim $(CONFIG) route settle wakeup quiescent stability boost offset --corner typical -j $(JOBS) --out build/sim
+	$(SIGNOFF) sim $(CONFIG) route settle stability boost --corner typical -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
 optable: layout

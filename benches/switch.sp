@@ -46,8 +46,10 @@ vbussw  bussweep step  {0.1 + (vtop - 0.1) * place / 12}
 vfarsw  farsweep 0     0.1
 xsweep  sweep farsweep farsweep farsweep ch0 ch1 ch2 ch3 bussweep vdd 0 lyntap_mux
 
-* The wells carry a few fA at -40 C, so the tolerances are tight.
-.options reltol=1e-6 vntol=1e-10 abstol=1e-17
+* The wells carry a few fA at -40 C, so the tolerances are tight. An abstol
+* of 1e-17 left the operating point to ngspice's transient fallback at
+* slow_cold, so it is 1e-15, a millionth of the nA that the 1 mV step drives.
+.options reltol=1e-6 vntol=1e-10 abstol=1e-15
 .control
 set num_threads=1
 dc vstep -1e-3 1e-3 2e-3

@@ -46,7 +46,7 @@ foreach case 1 2 3 4 5 6
   alterparam cload = $loads[$case]
   reset
   save v(pad) v(xdut.vbp)
-  tran 5n 22.6u
+  tran 5n 21.6u
   wrdata wakeup_{$name}.txt v(pad) v(xdut.vbp)
   destroy all
 end

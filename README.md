@@ -1,18 +1,18 @@
 # Lyntap
 
-Lyntap is an analog test-bus tap in IHP SG13G2. It connects one of four internal nodes of a sensor-interface chip to an analog test pad for production test and field diagnostics. A 4:1 transmission-gate multiplexer selects the node, a micropower two-stage Miller op-amp in unity gain buffers it, and a series rppd resistor isolates the buffer from the pad load (20 pF parallel with 1 MOhm, 5 to 50 pF allowed). The op-amp's first stage carries dynamic biasing of the tail current: a current-difference generator adds k times the difference of the pair currents to a 1 uA tail, so the tail grows only while the buffer slews, and the second stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins. The tap runs from 1.08 to 1.32 V and -40 to 125 C, for inputs from 0.1 V to VDD - 0.65 V. The op-amp core (both stages, the difference generator and the compensation) is drawn by a gdstk script, clean in the kit's DRC and in LVS. A Verilog-A model of the signal path, fitted to block runs of the extracted core at each corner, serves system simulation, and the datasheet (doc/datasheet.md) gives the full characteristics.
+Lyntap is an analog test-bus tap in IHP SG13G2. It connects one of four internal nodes of a sensor-interface chip to an analog test pad for production test and field diagnostics. A 4:1 transmission-gate multiplexer selects the node, a micropower two-stage Miller op-amp in unity gain buffers it, and a series rppd resistor isolates the buffer from the pad load (20 pF parallel with 1 MOhm, 5 to 50 pF allowed), with a secondary ESD clamp behind it. The op-amp's first stage carries dynamic biasing of the tail current: a current-difference generator adds k times the difference of the pair currents to a 1 uA tail, so the tail grows only while the buffer slews, and the second stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins. The tap runs from 1.08 to 1.32 V and -40 to 125 C, for inputs from 0.1 V to VDD - 0.65 V. It neither loads nor kicks the nodes it observes: no thin-oxide device touches a node, so the selected node draws no gate current, and a change of channel moves a few fC into the host's nodes. In power-down C_c keeps its charge and a foot switch holds the off driver, so the pad barely moves and sinks little current. Every analog block (the mux, the bias, the op-amp core and the isolation resistor with its clamp) is drawn by a gdstk script of its own, clean in the kit's DRC and in LVS, and every whole-circuit bench simulates their extraction. A Verilog-A model of the signal path, fitted to block runs of the extracted tap at each corner, serves system simulation, and the datasheet (doc/datasheet.md) gives the full characteristics.
 
 ## 1. Block diagram
 
 The signal path runs from left to right. The unity-gain wire from out to inn is made in the top cell, outside the core.
 
 ```
- in0 ──┐                  ┌─────────────── lyntap_core ──────────────────┐
- in1 ──┤   lyntap_mux     │                                              │        lyntap_iso
- in2 ──┼── 4 x TG ── bus ─┼─► inp  lyntap_input ── out1 ──► lyntap_output├─ out ─┬─[ R_iso ]── pad
- in3 ──┘      ▲           │   inn ◄─────────────────────────────────────┐│       │
-              │ ch[3:0]   └──────────▲──────────────────────────────────┘┴───────┘
- sel[1:0] ─┐  │                      │ vbp, pd_ana, pd_n
+ in0 ──┐                  ┌─────────────── lyntap_core ──────────────────┐             lyntap_iso
+ in1 ──┤   lyntap_mux     │                                              │         ┌──────────────────────┐
+ in2 ──┼── 4 x TG ── bus ─┼─► inp  lyntap_input ── out1 ──► lyntap_output├─ out ─┬─┼─┬─[ R_iso ]──────────┼── pad
+ in3 ──┘      ▲           │   inn ◄─────────────────────────────────────┐│       │ │ ├─|>|─ vdd           │
+              │ ch[3:0]   └──────────▲──────────────────────────────────┘┴───────┘ │ └─|<|─ vss           │
+ sel[1:0] ─┐  │                      │ vbp, pd_ana, pd_n                           └──────────────────────┘
  pd ───────┼─► lyntap_ctrl ─ pd_ana ─► lyntap_bias ◄── ibias (1 uA drawn out of the pin)
  clk ──────┤
  rst_n ────┘
@@ -68,30 +68,30 @@ Each channel of the mux is a thick-oxide NMOS beside a stack of four long lv NMO
 
 ## 3. Using it
 
-The project needs the sign-off tool `signoff`, besides ngspice, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3.11 with the packages of requirements.txt, the Python named by PYTHON_EXE with the klayout module (and gdstk, which .ci/run installs there), and the IHP SG13G2 kit under $PDK_ROOT. `signoff run signoff/lyntap_core.toml` checks the drawn core: the kit's DRC decks, LVS, extraction, its own rows and its planted layout fault. `signoff run signoff/lyntap.toml` runs every bench of the tap at the four corners of the locked limits, with mismatch samples where a row asks for them, and judges each figure against the specification. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met and every part not built yet.
+The project needs the sign-off tool `signoff`, besides ngspice, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3.11 with the packages of requirements.txt, the Python named by PYTHON_EXE with the klayout module (and gdstk, which .ci/run installs there), and the IHP SG13G2 kit under $PDK_ROOT. Each drawn block has a configuration of its own, signoff/lyntap_mux.toml, lyntap_bias.toml, lyntap_core.toml and lyntap_iso.toml, which `signoff run` checks with the kit's DRC decks, LVS, extraction and one row on that block alone (the core's also with its planted layout fault). `signoff run signoff/lyntap.toml` runs every bench of the tap at the four corners of the locked limits, on the extracted blocks, with mismatch samples where a row asks for them, and judges each figure against the specification. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met and every part not built yet.
 
-Two commands set the project to work:
+Two commands set the project to work, and CI runs both on a clean clone:
 
 ```
-make sim     # the whole circuit at typical, then the table of results
-make test    # pytest, then signoff run on the core and on the tap, whole
+make sim     # the whole circuit at typical: routing, step, loop and boost, then their table
+make test    # pytest, then signoff run on each drawn block and on the tap, whole
 ```
 
-Other targets write the core's GDS to build/gds (`make layout`) and its picture (`make layout-png`), rebuild the control netlist from its RTL (`make ctrl`), sweep the gm/ID tables and print the first-cut sizes beside those in the cells (`make sizing`), print the operating point of the buffer at both ends of the input range at every corner (`make optable`), run the crossings of the ranges outside CI (`make crossings`, with `CROSSINGS_FLAGS=--schematic` for the schematic), compile the model (`make model`), fit it and compare it with the transistors at one corner (`make model-bench MODEL_CORNER=slow_hot`), run the control's testbench and its flow (`make ctrl-bench`, `make ctrl-flow`), and rebuild the datasheet with its plots from fresh runs (`make datasheet`, outside CI).
+Other targets write every drawn block's GDS to build/gds (`make layout`) and their picture (`make layout-png`), rebuild the control netlist from its RTL (`make ctrl`), sweep the gm/ID tables and print the first-cut sizes beside those in the cells (`make sizing`), print the operating point of the buffer at both ends of the input range at every corner (`make optable`), run the crossings of the ranges outside CI (`make crossings`, with `CROSSINGS_FLAGS=--schematic` for the schematic), compile the model (`make model`), fit it and compare it with the transistors at one corner (`make model-bench MODEL_CORNER=slow_hot`), run the control's testbench and its flow (`make ctrl-bench`, `make ctrl-flow`), and rebuild the datasheet with its plots from fresh runs (`make datasheet`, outside CI).
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, the generated control netlist, and the core and top levels |
-| layout | the gdstk scripts of the core and its two stages, and the layout picture's generator |
+| layout | one gdstk script a drawn block (mux, bias, core with its two stages, isolation resistor), the PCell import and the layout picture's generator |
 | rtl | the control in SystemVerilog |
 | model | the Verilog-A model of the signal path |
 | flow | OpenROAD flow settings and constraints of the control |
 | scripts | Yosys script, the writer of the control netlist as SPICE of the kit's cells, the model bench, the control's testbench and flow runners, and the datasheet generator |
 | sizing | gm/ID sweep and first-cut sizing |
 | benches | ngspice decks of the sign-off rows, the model's block runs, the control's testbench and the datasheet's extra decks |
-| measure | settling, overshoot, slew rate, phase margin, DC error and the model's parameters from the benches' waveforms |
-| signoff | sign-off configurations of the tap and the core, locked limits and the open items |
+| measure | settling, overshoot, excursions, slew rate, phase margin, DC error and the model's parameters from the benches' waveforms |
+| signoff | sign-off configurations of the tap and of each drawn block, locked limits and the open items |
 | tests | pytest cases, their inputs and the planted faults |
-| doc | datasheet and its plots, design review, design failures, departures from the published form, run record, crossings configuration, layout picture |
+| doc | datasheet and its plots, design review, design failures, departures from the published form, run record, crossings configuration, picture of the drawn blocks |
