@@ -152,7 +152,7 @@ The model, the control's testbench and its flow were added with the last parts o
    * - ctrl_flow (ctrl_derate, ctrl_setup_*, ctrl_hold_*, ctrl_routed)
      - Setup and hold slack of the placed and routed control at the kit's slow and fast Liberty with a 5 % derate, and a route without violations
      - none
-   * - model bench, model_margin (own row)
+   * - model_fit bench (the model bench's fit alone), model_margin (own row)
      - The phase margin of the fitted model's own loop with 50 pF at the pad, from an .ac of the compiled model alone, at least 55 deg at every corner. A circuit fault that moves it shows that the model's parameters come from the circuit
      - fault one_cc_unit_model, the one_cc_unit patch planted against this row. The fit reads the halved C_c from the circuit (6.52 to 3.26 pF at typical), and the model's margin falls to 52.3 deg at fast_hot
    * - boost bench, boost_ceiling (own row)
@@ -160,7 +160,7 @@ The model, the control's testbench and its flow were added with the last parts o
      - fault limiter_on_vss, whose limiter gates sit on vss (tail_ratio 7.4 to 19.7)
    * - bad_input bench, bad_input_leak (own row)
      - A deselected node at 0 V or at vdd draws at most 2 nA at fast_hot
-     - fault first_switch, which gives channel 1 the first circuit's single 0.15/4 um NMOS (7.79 nA)
+     - fault first_switch, which gives channel 2 a thin-oxide switch NMOS in the mux's layout and schematic (32.6 nA; the first circuit's single 0.15/4 um NMOS on channel 1 gave 7.79 nA before the mux was drawn)
 
 5. Review of the drawn core and the model
 -----------------------------------------
@@ -230,26 +230,26 @@ The released tap was reviewed by reading its netlists, benches and run folders, 
      - The four lv NMOS 0.15/10 um of the closed stack carry 6 um2 of thin oxide with vdd on the gate, whose tunnelling current returns only through the host's node: 41.2 nA at fast_hot with the node at 0.1 V
      - High
      - The mechanism was found with single devices (design failures note, section 24). A gate drive that follows the buffer output cannot serve both ends, because the stack needs vdd on its gate at slow_cold and already tunnels 2 nA with it at fast_hot. The lv NMOS stack is removed. Each channel is a thick-oxide NMOS 1/0.45 um beside an lv PMOS 1/1 um in an n-well of its own channel, tied to the node while the channel is closed (no body effect at the top of the range) and to vdd while it is open (no forward-biased drain from a node at vdd). No thin-oxide NMOS touches a node
-     - Own row selected_current, at most 2 nA at every corner with the node at 0.1 V and at VDD - 0.65 V (CI run: SELECTED_CI); bad_input_leak, leakage, route, settling, DC error and the switch resistance kept (largest 1.13 MOhm at slow_cold, 0.375 V)
+     - Own row selected_current, at most 2 nA at every corner with the node at 0.1 V and at VDD - 0.65 V (CI run: 0.0018 to 0.58 nA, largest at fast_hot with the node at 0.1 V); bad_input_leak, leakage, route, settling, DC error and the switch resistance kept (largest 1.13 MOhm at slow_cold, 0.375 V)
    * - 24. A channel change kicks the bus below ground and the host's nodes
      - The stack's channel charge left onto the open bus in the break: the bus fell to -170 mV and 36 to 82 fC moved into the host's nodes
      - Medium
      - With the stack gone the change moves a few fC. A change bench, each node behind 10 kOhm with 1 pF, prints the charge into the released and the newly selected node, the bus's lowest and highest level in the break and the pad's excursion at every corner. A change from 0.1 V to the top moves the bus's own charge for the step (23 to 46 fC), which no switch can avoid
-     - change bench, stated row change_charge with 20 fC as the aim (CI run: CHANGE_CI)
+     - change bench, stated row change_charge with 20 fC as the aim (CI run: 2.5 to 5.0 fC between nodes at one level, bus at 89 mV or more in the break, pad within 1.2 mV)
    * - 25. Entering power-down drives the pad below ground, and the stated glitch is not the worst
      - xmpd pulled out1 to vss at once and C_c coupled the step into out: -123 mV at the pad with 5 pF, and waking again overshot by 167 mV. The bench woke only after power-up
      - Medium
      - A switch in series with C_c opens in power-down, so C_c keeps its charge (design failures note, section 31). The wakeup bench adds the entry into power-down of the running tap and a 3 us power-down followed by waking, at both ends of the range with 5, 20 and 50 pF, and prints every excursion. The first wake after power-up keeps its excursion, because C_c holds no charge then, and the documents give it as the true worst
-     - wakeup bench (CI run: WAKE_CI)
+     - wakeup bench (CI run: entry at most 22.1 mV, waking again at most 28.7 mV, first wake after power-up up to 249 mV at slow_cold, wake-up at most 5.79 us)
    * - 26. bad_input_leak sees only channel 1
      - The first_switch slip planted on channel 2 read 1.03 nA and passed
      - Medium
      - The bad_input bench takes every deselected node in turn to 0 V and to vdd and gives the largest current to the row. The fault first_switch is planted on channel 2, in the mux's layout as well as its schematic, since the tap's benches simulate the mux from its extraction (its switch NMOS drawn as a thin-oxide device)
-     - bad_input_leak (CI run: LEAK_CI); fault first_switch (CI run: FAULT_CI)
+     - bad_input_leak (CI run: 0.80 nA at fast_hot); fault first_switch (CI run: 32.6 nA, caught)
    * - 27. The pad current in power-down is stated at one level
      - With the pad at vdd the off driver sank 601 nA at fast_hot
      - Low
      - A foot switch of 20/0.13 um under the driver. Own row powerdown_pad holds the pad current in power-down to 50 nA at every corner with the pad at 0.1 V and at VDD - 0.65 V, and the powerdown bench prints the figure with the pad at vdd, which is stated
-     - powerdown_pad (CI run: PAD_CI)
+     - powerdown_pad (CI run: 31.3 nA at fast_hot; 52.2 nA with the pad at vdd, stated)
 
 Two departures came with the drawing of the blocks. The secondary clamp's lower diode is a dpantenna with its well on out, not the kit's dantenna, because the dantenna model stops ngspice transients when out passes 3 n V_T of reverse bias, inside the input range (design failures note, section 27). The whole-circuit transients take a largest step of 5 ns instead of 2 ns, which gives the same figures in a fraction of the time, and the model's fit runs as a bench of its own for the model_margin row and its fault (Run record, section 11).

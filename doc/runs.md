@@ -1,6 +1,6 @@
 # Run record
 
-Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the circuit whose output stage shares the boost of the rising side and whose core is drawn, with the first mux and model. Section 10 records the release, with the mux that holds a deselected node at either rail, the model fitted at every load, and the wake-up over the range and the load. Each figure names its run and whether it comes from the schematic, the extracted core or the model.
+Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the circuit whose output stage shares the boost of the rising side and whose core is drawn, with the first mux and model. Section 10 records the release, with the mux that holds a deselected node at either rail, the model fitted at every load, and the wake-up over the range and the load. Section 11 records the whole tap drawn, with the mux that neither loads nor kicks its nodes, the quiet power-down and every analog block extracted. Each figure names its run and whether it comes from the schematic, the extracted core or the model.
 
 ## 1. Operating point
 
@@ -369,3 +369,70 @@ The table below gives each bench's CPU time in the CI run of signoff/lyntap.toml
 | leakage    |   1 |    1 s |   0.9 s |
 
 The spec check took 595 s of wall time and the faults 1044 s. The faults are set by one_cc_unit_model, whose model bench ran 520 s a corner on the faulted circuit (265 s at slow_cold), against 261 s for model_without_boost at typical and under a minute for every other fault.
+
+## 11. Whole tap drawn
+
+Every figure in this section comes from the CI run of `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME and shared/ beside it, on 8 cores, unless another run is named. That run builds the control netlist, the GDS of every drawn block and the model, runs `make sim` (routing, step, loop and boost at typical), then pytest (210 passed), `signoff run` on the configuration of each drawn block (SIGNOFF PASS on lyntap_bias, lyntap_core, lyntap_iso and lyntap_mux) and on signoff/lyntap.toml (SIGNOFF PASS, 27 of 27 rows met and all 7 planted faults caught). Every bench that instantiates the mux, the bias, the core or the isolation resistor simulated its extraction by Magic (wiring capacitance only), as each run folder's cells.spice says, and the control its gate netlist.
+
+### 11.1 Drawn blocks
+
+Each block's own configuration runs the kit's main and extra DRC decks, LVS and extraction, and one row on the block alone. The table below gives each block's figures from that run.
+
+| Block | Area | Wiring | Own row | Value over the corners |
+|---|---|---|---|---|
+| lyntap_mux | 320.3 um2 | 29.0 fF | mux_resistance, at most 2000 kOhm | 21.7 to 1127 kOhm (slow_cold, 0.375 V) |
+| lyntap_bias | 104.5 um2 | 6.6 fF | bias_diode, V_SG at 1 uA, at most 680 mV | 328 to 507 mV (slow_cold) |
+| lyntap_core | 8256.9 um2 | 389.0 fF | core_loop_gain, at least 45 dB; core_margin, at least 58 deg | 47.5 to 65.0 dB; 64.8 to 70.7 deg |
+| lyntap_iso | 396.8 um2 | 11.5 fF | iso_resistance, 1.2 to 1.8 kOhm | 1.40 to 1.70 kOhm (slow_hot) |
+
+With the control's routed 707.6 um2 the blocks take 9786 um2. The top level is not drawn, so the wiring between the blocks is not counted. The core's planted fault no_substrate_ties fails its drc.
+
+### 11.2 Selected node, rails and channel change
+
+The selected bench holds channel 0 closed with its node at 0.1 V and at VDD - 0.65 V. The change bench changes channel 0 to 1 (both nodes at 0.1 V), 1 to 2 (0.1 V to the top) and 2 to 3 (both at the top), each node behind 10 kOhm with 1 pF. The table below gives the current into the selected node, the largest charge into a released or newly selected node between nodes at one level, the charge of the step from 0.1 V to the top, the bus's lowest level in the breaks and the pad's excursion, and the bad_input bench's largest current into a deselected node at either rail, extracted tap (bad_input with the stages' schematics).
+
+| Corner | Selected node | Charge, one level | Charge, step | Bus lowest | Pad excursion | Rail leakage |
+|---|---|---|---|---|---|---|
+| typical   | 0.0079 nA | 3.30 fC | 34.4 fC | 91.6 mV | 0.85 mV | 0.0022 nA |
+| slow_cold | 0.0018 nA | 2.53 fC | 23.2 fC | 93.9 mV | 0.46 mV | 0.00008 nA |
+| slow_hot  | 0.29 nA | 3.17 fC | 24.3 fC | 93.2 mV | 0.44 mV | 0.12 nA |
+| fast_hot  | 0.58 nA | 5.05 fC | 46.5 fC | 89.2 mV | 1.18 mV | 0.80 nA |
+
+The selected_current row holds at most 0.58 nA against 2 nA, of which about 0.42 nA is the junction leakage of the three open PMOS's bus-side drains (Design failures, section 24). The step's charge is the bus's own capacitance charged through the step. The leakage row with the nodes in the range gives 0.27 nA at fast_hot, and the switch bench 1.12 MOhm at slow_cold, 0.375 V.
+
+### 11.3 Wake-up and power-down
+
+The wakeup bench wakes the tap after power-up, powers the running tap down at 11.6 us and wakes it again at 14.6 us, with the node at each end of the range and 5, 20 and 50 pF. The table below gives, for each corner, the slowest wake-up of each wake, the largest excursion of each wake and of the entry, the bias start-up and the powerdown bench's pad currents, extracted tap.
+
+| Corner | First wake | Second wake | First excursion | Second excursion | Entry | vbp start-up | Pad, range | Pad at vdd |
+|---|---|---|---|---|---|---|---|---|
+| typical   | 5.06 us | 3.22 us | 159.3 mV | 26.1 mV | 16.4 mV | 0.78 us | 0.16 nA | 0.26 nA |
+| slow_cold | 5.29 us | 2.47 us | 249.5 mV | 26.1 mV | 11.2 mV | 0.97 us | 0.006 nA | 0.025 nA |
+| slow_hot  | 5.46 us | 4.22 us | 131.9 mV | 28.7 mV | 10.6 mV | 0.96 us | 3.4 nA | 2.0 nA |
+| fast_hot  | 5.79 us | 3.55 us | 50.5 mV | 21.1 mV | 22.1 mV | 0.76 us | 31.3 nA | 52.2 nA |
+
+The first wake's excursion is the climb towards V_GS6 waking to a node at 0.1 V with 5 or 20 pF, which C_c's switch cannot remove, since C_c holds no charge after power-up. The entry is the pad's start into its 1 MOhm load. At slow_cold the powerdown bench's operating point converges through ngspice's transient fallback, so its figures there are estimates.
+
+### 11.4 Step, loop, model and supply
+
+The settle bench gives 3.84 us at typical and 5.42 us at slow_hot with 20 pF, 5.73 us at worst (slow_hot, 5 pF), and an overshoot of at most 8.0 mV (typical, 50 pF). The worst phase margin over the input range is 64.8 deg (fast_hot, 50 pF), and 52.8 deg with the tail held at 4 I_B at typical and 50 pF. The model bench at typical gives 3.4, 5.6 and 4.8 % against the transistors at 5, 20 and 50 pF, and the fit alone gives the model's own margin at 50 pF of 65.8 deg at typical, 70.3 at slow_cold, 67.6 at slow_hot and 64.2 at fast_hot. The supply current is 10.97 uA at typical, 0.62 uA of it the control's. The DC error yield is 1.00 at -40 and 125 C, with a worst error of 3.29 mV over the 100 runs, and the offset sigma is 0.82 mV.
+
+### 11.5 Planted faults
+
+The table below gives the figure that each fault moved.
+
+| Fault | Row | Figure with the fault | Limit |
+|---|---|---|---|
+| one_cc_unit | phase_margin | 52.7 deg at fast_hot, 50 pF | at least 55 deg |
+| one_cc_unit_model | model_margin | 52.3 deg at fast_hot | at least 55 deg |
+| boost_ratio_doubled | boost_k | 1.21 to 1.26 | 0.5 to 1 |
+| limiter_on_vss | boost_ceiling | 7.36 to 19.7 | at most 4 |
+| first_switch (channel 2, in the layout and the schematic) | bad_input_leak | 32.6 nA at fast_hot | at most 2 nA |
+| model_without_boost | model_agreement | 33.4 % at typical | at most 15 % |
+| no_break_cycle | ctrl_bench | 18394 failures | 0 |
+| no_substrate_ties (core) | drc | LU.b markers | none |
+
+### 11.6 Run times
+
+RUN_TIMES
+
