@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure.settle import case_name, largest, window
+from measure.settle import case_name, check_names, largest, window
 from measure.table import MeasureError, show
 
 
@@ -34,10 +34,7 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="figure printed, in mV")
     parser.add_argument("--worst-name", help="also print the largest departure of all tables under this name")
     args = parser.parse_args(argv)
-    if args.names is None and len(args.tables) > 1 or args.names is not None and len(args.names) != len(args.tables):
-        parser.error("give one name for each table")
-    if args.names is not None and len(set(args.names)) != len(args.names):
-        parser.error("give each table a name of its own")
+    check_names(parser, args)
 
     try:
         found = {}

@@ -47,18 +47,31 @@ def settling_time(time, value, start, band=None, share=None, settled_for=None):
     return crossing - start
 
 
+def after_start(time, value, start):
+    """The samples of a trace from start on, once time is checked to rise through start."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must rise through at least two samples")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run")
+    return value[time >= start]
+
+
+def check_names(parser, args):
+    """One distinct name for each table, or none for a single table."""
+    if args.names is None and len(args.tables) > 1 or args.names is not None and len(args.names) != len(args.tables):
+        parser.error("give one name for each table")
+    if args.names is not None and len(set(args.names)) != len(args.names):
+        parser.error("give each table a name of its own")
+
+
 def overshoot(time, value, start):
     """How far the trace passes its final value after start, in the step's direction, in volts.
 
     The step's direction is that from the value at start to the last sample.
     A trace that never passes its final value gives 0.
     """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("time must rise through at least two samples")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"start {start:g} s lies outside the run")
-    after = value[time >= start]
+    after = after_start(time, value, start)
     step = after[-1] - after[0]
     if step == 0:
         raise MeasureError("the trace does not step")
@@ -71,12 +84,7 @@ def excursion(time, value, start):
     An overshoot past the final value and a dip below the starting value
     count alike. A trace that stays inside the span gives 0.
     """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("time must rise through at least two samples")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"start {start:g} s lies outside the run")
-    after = value[time >= start]
+    after = after_start(time, value, start)
     low, high = sorted((after[0], after[-1]))
     return max(0.0, float(np.max(after - high)), float(np.max(low - after)))
 
@@ -168,10 +176,7 @@ def main(argv=None):
     parser.add_argument("--worst-excursion-name", help="also print the largest excursion of all tables under this name")
     parser.add_argument("--slew-name", help="also print the 20 to 80 %% slew rate under this name, in V/us")
     args = parser.parse_args(argv)
-    if args.names is None and len(args.tables) > 1 or args.names is not None and len(args.names) != len(args.tables):
-        parser.error("give one name for each table")
-    if args.names is not None and len(set(args.names)) != len(args.names):
-        parser.error("give each table a name of its own")
+    check_names(parser, args)
     if args.worst_overshoot_name and not args.overshoot_name:
         parser.error("--worst-overshoot-name needs --overshoot-name")
     if args.worst_excursion_name and not args.excursion_name:
