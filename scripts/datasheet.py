@@ -98,6 +98,7 @@ class Run:
 # control run counts two cores at -j 1.
 RUNS = (
     Run("model", CONFIG, ("model",), True, 2, 2),
+    Run("fit", CONFIG, ("model_fit",), True, 2, 2),
     Run("corners", CONFIG, ("route", "stability", "wakeup", "boost", "bad_input", "operating", "powerdown", "switch",
                             "selected", "change"), True, 2, 2),
     Run("rows", CONFIG, ("quiescent", "leakage", "dc_error", "offset"), False, 2, 2),
@@ -1246,7 +1247,7 @@ def write(manifest):
     check_pins()
     rows = config_entries("spec")
     measured = []
-    for name in ("model", "corners", "rows", "ctrl"):
+    for name in ("model", "fit", "corners", "rows", "ctrl"):
         measured += [(row, where, value) for row, where, value, _ in read_csv_rows(RUN[name].folder / "spec" / "values.csv")]
     steps = step_figures()
     verdicts = judge(rows, measured + step_rows(rows, steps))
