@@ -372,7 +372,7 @@ The spec check took 595 s of wall time and the faults 1044 s. The faults are set
 
 ## 11. Whole tap drawn
 
-Every figure in this section comes from the CI run of `.ci/run` on a clean clone of commit CI_COMMIT with an empty HOME and shared/ beside it, on 8 cores, unless another run is named. That run builds the control netlist, the GDS of every drawn block and the model, runs `make sim` (routing, step, loop and boost at typical), then pytest (210 passed), `signoff run` on the configuration of each drawn block (SIGNOFF PASS on lyntap_bias, lyntap_core, lyntap_iso and lyntap_mux) and on signoff/lyntap.toml (SIGNOFF PASS, 27 of 27 rows met and all 7 planted faults caught). Every bench that instantiates the mux, the bias, the core or the isolation resistor simulated its extraction by Magic (wiring capacitance only), as each run folder's cells.spice says, and the control its gate netlist.
+Every figure in this section comes from the CI run of `.ci/run` on a clean clone of commit 1c9e729 with an empty HOME and shared/ beside it, on 8 cores, unless another run is named. That run builds the control netlist, the GDS of every drawn block and the model, runs `make sim` (routing, step, loop and boost at typical), then pytest (210 passed), `signoff run` on the configuration of each drawn block (SIGNOFF PASS on lyntap_bias, lyntap_core, lyntap_iso and lyntap_mux) and on signoff/lyntap.toml (SIGNOFF PASS, 27 of 27 rows met and all 7 planted faults caught). Every bench that instantiates the mux, the bias, the core or the isolation resistor simulated its extraction by Magic (wiring capacitance only), as each run folder's cells.spice says, and the control its gate netlist.
 
 ### 11.1 Drawn blocks
 
@@ -398,7 +398,7 @@ The selected bench holds channel 0 closed with its node at 0.1 V and at VDD - 0.
 | slow_hot  | 0.29 nA | 3.17 fC | 24.3 fC | 93.2 mV | 0.44 mV | 0.12 nA |
 | fast_hot  | 0.58 nA | 5.05 fC | 46.5 fC | 89.2 mV | 1.18 mV | 0.80 nA |
 
-The selected_current row holds at most 0.58 nA against 2 nA, of which about 0.42 nA is the junction leakage of the three open PMOS's bus-side drains (Design failures, section 24). The step's charge is the bus's own capacitance charged through the step. The leakage row with the nodes in the range gives 0.27 nA at fast_hot, and the switch bench 1.12 MOhm at slow_cold, 0.375 V.
+The selected_current row holds at most 0.58 nA against 2 nA, of which about 0.42 nA is the junction leakage of the three open PMOS's bus-side drains (Design failures, section 24). The step's charge is the bus's own capacitance charged through the step. The leakage row with the nodes in the range gives 0.27 nA at fast_hot, and the switch bench 1.13 MOhm at slow_cold, 0.375 V.
 
 ### 11.3 Wake-up and power-down
 
@@ -434,5 +434,30 @@ The table below gives the figure that each fault moved.
 
 ### 11.6 Run times
 
-RUN_TIMES
+The whole `.ci/run` took 15 minutes 3 seconds on 8 cores and 90.2 minutes of CPU (89.2 user and 1.0 system, from the shell's `times`), of which `make sim` and `make test` took 899 s. The tap's spec check took 579 s of wall time and its faults 132 s. The table below gives each bench's time in the tap's sign-off run, from the times of the files in its run folders. Every ngspice run uses one thread, but runs share the 8 cores with up to seven others, so these are wall times of each run, a little above its CPU time. The model bench runs up to four simulations side by side, so its figure is its wall time.
+
+| Bench | Runs | Time | Longest run |
+|---|---|---|---|
+| wakeup     |   4 | 1659 s | 425.6 s |
+| settle     |  12 |  823 s |  85.6 s |
+| route      |   4 |  546 s | 153.5 s |
+| change     |   4 |  329 s |  84.9 s |
+| quiescent  |   1 |  273 s | 273.4 s |
+| dc_error   | 100 |  241 s |   2.9 s |
+| model_fit  |   4 |  136 s |  38.6 s |
+| stability  |  12 |   99 s |  11.9 s |
+| model      |   1 |   82 s |  82.5 s |
+| ctrl_flow  |   1 |   70 s |  70.4 s |
+| offset     |  50 |   63 s |   2.4 s |
+| bad_input  |   4 |   26 s |   6.8 s |
+| switch     |   4 |   14 s |   3.6 s |
+| ctrl_bench |   1 |    9 s |   9.1 s |
+| powerdown  |   4 |    8 s |   2.7 s |
+| selected   |   4 |    6 s |   1.4 s |
+| boost      |   4 |    4 s |   1.1 s |
+| leakage    |   1 |    2 s |   2.1 s |
+
+`make sim` ran route, settle (three loads), stability (three loads) and boost at typical in 294 s of run time. Against the release (1666 s for `make test` and 92 CPU minutes), the whole-circuit decks take a largest step of 5 ns instead of 2 ns, which gives the same figures within 0.1 % (3.826 against 3.825 us of settling and 8.34 against 8.32 mV of overshoot at typical, 2.32 against 2.33 fC in the change bench), the settle bench steps at 14 us and ends at 30 us, the overshoot at 20 pF is judged on the settling row's own run, the model bench runs only at typical with its step runs side by side, four at a time, and the fit alone (model_fit) serves model_margin and the fault one_cc_unit_model in 34 to 39 s a corner, where the model bench on the faulted circuit took 520 s. The wakeup bench costs about three times the release's, for its second wake and the power-down entry (Design failures, section 32).
+
+The datasheet was written by `python3 scripts/datasheet.py` from the runs of `make datasheet` on commit 467f8b6 (17.5 minutes on four cores) and a run of the model_fit bench at the four corners on the same tree, which the script did not list yet, added to its manifest before `--replot`.
 
