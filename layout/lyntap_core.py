@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import input_stage     # noqa: E402
 import output_stage    # noqa: E402
 import pcells          # noqa: E402
+from draw import vias   # noqa: E402
 
 # ============================================================================
 # Placement
@@ -36,24 +37,6 @@ PORTS = {
     "out":    output_stage,
     "pd_ana": output_stage,
 }
-
-VIA_SIZE  = 0.19
-VIA_PITCH = 0.48
-VIA_EDGE  = 0.06
-
-
-def vias(cell, box, layer):
-    """An array of vias filling box, with the metal enclosure kept inside it."""
-    (x0, y0), (x1, y1) = box
-    columns = max(1, int((x1 - x0 - 2 * VIA_EDGE - VIA_SIZE) // VIA_PITCH) + 1)
-    rows = max(1, int((y1 - y0 - 2 * VIA_EDGE - VIA_SIZE) // VIA_PITCH) + 1)
-    left = (x0 + x1 - (columns - 1) * VIA_PITCH - VIA_SIZE) / 2
-    bottom = (y0 + y1 - (rows - 1) * VIA_PITCH - VIA_SIZE) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * VIA_PITCH, bottom + row * VIA_PITCH
-            cell.add(gdstk.rectangle((x, y), (x + VIA_SIZE, y + VIA_SIZE), layer=layer[0], datatype=layer[1]))
-
 
 def moved(pin, dx, dy):
     layer, (x0, y0, x1, y1) = pin

@@ -11,8 +11,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pcells                                       # noqa: E402
-from input_stage import box                         # noqa: E402
-from lyntap_core import vias                        # noqa: E402
+from draw import box, vias                          # noqa: E402
 
 METAL1  = pcells.METAL1
 METAL2  = pcells.METAL2

@@ -11,7 +11,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pcells                                                   # noqa: E402
-from input_stage import box, join, place, poly_contact, via1        # noqa: E402
+from draw import box, join, place, poly_contact, via1               # noqa: E402
 
 GATPOLY = pcells.GATPOLY
 METAL1  = pcells.METAL1

@@ -12,6 +12,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pcells  # noqa: E402
+from draw import box  # noqa: E402
 
 # ============================================================================
 # Layers
@@ -105,10 +106,6 @@ PAD = 0.39
 # ============================================================================
 # Helpers
 # ============================================================================
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
 
 def place(cell, device, x, y, turned=False):
     cell.add(gdstk.Reference(device, (x, y), rotation=math.pi / 2 if turned else 0))
