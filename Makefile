@@ -43,6 +43,9 @@ model: build/model/lyntap.osdi
 # never committed. The kit's PCells need the klayout module, which the Python
 # named by PYTHON_EXE carries.
 
+# The mux's script takes the channel count after the GDS path and also draws
+# lyntap_mux8.
+
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/lyntap_*.py))
 
 layout:
@@ -51,6 +54,7 @@ layout:
 		echo "$(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds"; \
 		$(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
+	$(KLAYOUT_PYTHON) layout/lyntap_mux.py build/gds/lyntap_mux8.gds 8
 
 # The picture shows the drawn blocks side by side in the order of the signal.
 PICTURE_ORDER := lyntap_mux lyntap_bias lyntap_core lyntap_iso
@@ -114,8 +118,10 @@ datasheet: layout model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Each drawn block's own configuration first, then the tap's.
-BLOCK_CONFIGS := $(filter-out $(CONFIG) signoff/lyntap.limits.toml,$(wildcard signoff/*.toml))
+# Each drawn block's own configuration first, then the tap's for four and
+# for eight channels.
+CONFIG8       := signoff/lyntap8.toml
+BLOCK_CONFIGS := $(filter-out $(CONFIG) $(CONFIG8) signoff/lyntap.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout model
 	@for config in $(BLOCK_CONFIGS); do \
