@@ -18,6 +18,10 @@ cnode1  in1   0     1p
 cnode2  in2   0     1p
 cnode3  in3   0     1p
 
+* The extraction holds no n-well to substrate junction, so each drawn well
+* of the mux gets its junction here, sized from the layout.
+.include wells.inc
+
 * node levels
 vsrc0   src0  0     {v0}
 vsrc1   src1  0     {v1}
@@ -43,7 +47,7 @@ vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(pad) v(xdut.bus) v(xdut.ch1) v(xdut.ch2) v(xdut.ch3) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
+save v(pad) v(xdut.bus) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
 tran 5n 24u
 
 * charge into each node, positive into the node
@@ -69,17 +73,15 @@ let each[3] = abs(selected_top_fc)
 let charge_fc = vecmax(each)
 print charge_fc
 
-* bus from each opening edge until the new channel closes, pad around
-* the changes without a step
-meas tran close1 when v(xdut.ch1)=0.5 rise=1
-meas tran close2 when v(xdut.ch2)=0.5 rise=1
-meas tran close3 when v(xdut.ch3)=0.5 rise=1
-meas tran bus_min1 min v(xdut.bus) from=9.1u to=$&close1
-meas tran bus_max1 max v(xdut.bus) from=9.1u to=$&close1
-meas tran bus_min2 min v(xdut.bus) from=12.1u to=$&close2
-meas tran bus_max2 max v(xdut.bus) from=12.1u to=$&close2
-meas tran bus_min3 min v(xdut.bus) from=22.1u to=$&close3
-meas tran bus_max3 max v(xdut.bus) from=22.1u to=$&close3
+* Bus over three clock cycles from each opening edge, which hold the
+* two-cycle break and the close of the new channel, and the pad around the
+* changes without a step.
+meas tran bus_min1 min v(xdut.bus) from=9.1u to=9.16u
+meas tran bus_max1 max v(xdut.bus) from=9.1u to=9.16u
+meas tran bus_min2 min v(xdut.bus) from=12.1u to=12.16u
+meas tran bus_max2 max v(xdut.bus) from=12.1u to=12.16u
+meas tran bus_min3 min v(xdut.bus) from=22.1u to=22.16u
+meas tran bus_max3 max v(xdut.bus) from=22.1u to=22.16u
 meas tran pad_low_before find v(pad) at=9.1u
 meas tran pad_low_min min v(pad) from=9.1u to=12u
 meas tran pad_low_max max v(pad) from=9.1u to=12u

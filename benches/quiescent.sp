@@ -24,7 +24,7 @@ vclk2   ck1      0   pulse(0 {vdd} 10u  0.2n 0.2n 9.8n 20n)
 
 * control alone
 vddctrl vddctrl 0   pwl(0 0 1u {vdd})
-xctrl   clk   rst_n sel0  sel1  pd    cch0  cch1  cch2  cch3  cpd   vddctrl 0 lyntap_ctrl
+.include control.inc
 
 * rshunt puts 1 TOhm from every node to ground. Without it the route bench
 * at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.

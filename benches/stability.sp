@@ -26,7 +26,7 @@ xiso    out   pad   vdd 0 lyntap_iso
 * input level: 0.1 V, 0.3 V or the top of the range
 .param level=2
 vin     src   0     {level == 1 ? 0.1 : level == 2 ? 0.3 : vdd - 0.65}
-rsrc    src   inp   10k
+.include input.inc
 
 * held boost
 .param held=0

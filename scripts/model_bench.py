@@ -63,11 +63,34 @@ def transistor_deck(template, fields, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def top_level():
-    """The tap's top cell, without the .include lines of its blocks."""
-    text = (ROOT / "cells" / "lyntap.spice").read_text()
-    return "\n".join(line for line in text.splitlines()
-                     if not line.lower().startswith(".include"))
+# The tap of each channel count: its top cell, the folder of its settle
+# bench and its mux.
+TAPS = {
+    4: {"top": "lyntap.spice", "benches": ROOT / "benches", "mux": "lyntap_mux"},
+    8: {"top": "lyntap8.spice", "benches": ROOT / "benches" / "eight", "mux": "lyntap_mux8"},
+}
+
+
+def inlined(path):
+    """A deck with its includes written out. A top cell under cells/ is
+    taken without its own includes, since the run's netlist holds its blocks.
+    Includes resolve against the folder of the file that holds them, as
+    signoff resolves them, so a deck linked into benches/eight reads the
+    eight-channel tap.inc."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"(?i)\.include\s+(\S+)", line)
+        if not match:
+            lines.append(line)
+            continue
+        other = Path(os.path.normpath(Path(path).parent / match.group(1)))
+        if not other.is_file():
+            raise BenchError(f"{path} includes {match.group(1)}, which is not there")
+        if other.parent == ROOT / "cells":
+            lines += [text for text in other.read_text().splitlines() if not text.lower().startswith(".include")]
+        else:
+            lines += inlined(other).splitlines()
+    return "\n".join(lines)
 
 
 def kit_cells(names, netlist):
@@ -85,17 +108,14 @@ def kit_cells(names, netlist):
     return "\n".join(found[name] for name in names if name not in defined)
 
 
-def settle_deck(cload, header, netlist):
+def settle_deck(cload, header, netlist, channels):
     """The settle bench's deck with the tap inlined and the load of the run.
 
     The bench's drivers are kit buffers, which the cells of the run lack.
     """
-    tap = (ROOT / "benches" / "tap.inc").read_text()
-    tap = tap.replace(".include ../cells/lyntap.spice", top_level())
-    deck = (ROOT / "benches" / "settle.sp").read_text()
-    if ".include tap.inc" not in deck or ".include ../cells/lyntap.spice" in tap:
-        raise BenchError("the settle bench no longer includes tap.inc as expected")
-    deck = deck.replace(".include tap.inc", tap)
+    deck = inlined(TAPS[channels]["benches"] / "settle.sp")
+    if not re.search(r"(?im)^xdut\s", deck):
+        raise BenchError("the settle bench no longer holds the tap as xdut")
     deck, count = re.subn(r"(?m)^\.param vdd=\S+ cload=\S+$", f".param cload={cload}", deck)
     if count != 1:
         raise BenchError("the settle bench's .param line has changed")
@@ -137,8 +157,10 @@ def printed(output, name):
 # Block runs and fit
 # ============================================================================
 
-def fit(folder, header, netlist, vdd, pool):
-    fields = {"level": LEVEL, "vdd": vdd, "cload": LOADS[FIT_LOAD]}
+def fit(folder, header, netlist, vdd, pool, channels):
+    others = " ".join(["node"] * (channels - 1))
+    fields = {"level": LEVEL, "vdd": vdd, "cload": LOADS[FIT_LOAD], "mux": TAPS[channels]["mux"],
+              "others": others, "open": " ".join(["open"] * (channels - 1))}
 
     # closed loop, switch and input load
     output = run(folder, "closed", transistor_deck("closed.sp", fields, header, netlist),
@@ -245,9 +267,9 @@ def model_folder(folder, name, p):
     return path
 
 
-def transistor_steps(folder, header, netlist, pool):
+def transistor_steps(folder, header, netlist, pool, channels):
     """The settle bench at each load, started at once, since it needs no fit."""
-    return {name: pool.submit(run, folder / f"transistors_{name}", "settle", settle_deck(cload, header, netlist),
+    return {name: pool.submit(run, folder / f"transistors_{name}", "settle", settle_deck(cload, header, netlist, channels),
                               ["settle.txt"])
             for name, cload in LOADS.items()}
 
@@ -283,6 +305,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Fit the model from block runs and compare its settling.")
     parser.add_argument("--fit-only", action="store_true",
                         help="fit the model and close its own loop, without the settling comparison")
+    parser.add_argument("--channels", type=int, choices=sorted(TAPS), default=4,
+                        help="channel count of the tap whose mux and settle bench are run")
     options = parser.parse_args(arguments)
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -299,9 +323,9 @@ def main(arguments=None):
     results = {}
     try:
         with ThreadPoolExecutor(max_workers=side_by_side()) as pool:
-            transistors = {} if options.fit_only else transistor_steps(folder, header, netlist, pool)
+            transistors = {} if options.fit_only else transistor_steps(folder, header, netlist, pool, options.channels)
             try:
-                p, figures = fit(folder, header, netlist, float(vdd), pool)
+                p, figures = fit(folder, header, netlist, float(vdd), pool, options.channels)
                 if not options.fit_only:
                     results = compare(folder, p, transistors, pool)
                 figures[f"pm_model_{MARGIN_LOAD}_deg"], figures[f"fu_model_{MARGIN_LOAD}_hz"] = fitted_margin(folder, p)

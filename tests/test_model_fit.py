@@ -435,3 +435,19 @@ def test_fill_needs_every_field():
     assert model_bench.fill(".param level=@level@", {"level": 0.4}) == ".param level=0.4"
     with pytest.raises(model_bench.BenchError):
         model_bench.fill(".param cload=@cload@", {"level": 0.4})
+
+
+def test_settle_deck_inlines_the_tap_of_each_count():
+    four = model_bench.inlined(model_bench.TAPS[4]["benches"] / "settle.sp")
+    eight = model_bench.inlined(model_bench.TAPS[8]["benches"] / "settle.sp")
+    assert re.search(r"(?m)^xdut .* lyntap$", four) and re.search(r"(?m)^\.subckt lyntap in0 ", four)
+    assert re.search(r"(?m)^xdut .* lyntap8$", eight) and re.search(r"(?m)^\.subckt lyntap8 in0 ", eight)
+    assert "vsrc7" in eight and "vsrc7" not in four
+    assert ".include" not in four + eight
+
+
+def test_inlined_refuses_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include nothere.inc\n.end\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.inlined(deck)

@@ -11,21 +11,20 @@ vdd     vdd   0     {vdd}
 ibias   ibias 0     1u
 vpd     pd_ana 0    0
 vch0    ch0   0     {vdd}
-vch1    ch1   0     0
-vch2    ch2   0     0
-vch3    ch3   0     0
+vopen   open  0     0
+vpark   park  0     0
 vnode   node  0     0.2
 
-* buffer with the mux on its input
-xmux    node  node  node  node  ch0   ch1   ch2   ch3   inp   vdd 0  lyntap_mux
+* buffer with the mux on its input, the open channels guarded from out
+xmux    node  @others@ ch0 @open@ pd_ana pd_n park out inp vdd 0 @mux@
 xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
 xcore   inp   out   out   vbp   pd_ana pd_n vdd 0                  lyntap_core
 xiso    out   pad   vdd 0 lyntap_iso
 rpad    pad   0     1meg
 vin     inp   0     dc {level} ac 1
 
-* switch resistance
-xswitch swin  node  node  node  ch0   ch1   ch2   ch3   swout vdd 0  lyntap_mux
+* switch resistance, the open channels guarded from their own nodes
+xswitch swin  @others@ ch0 @open@ pd_ana pd_n park node swout vdd 0 @mux@
 vswin   swin  0     {level}
 vdrop   swin  swout 1m
 
