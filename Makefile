@@ -129,6 +129,7 @@ signoff: layout model
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG8) -j $(JOBS)
 
 test: pytest signoff
 
