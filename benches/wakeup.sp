@@ -66,18 +66,21 @@ foreach case 1 2 3 4 5 6
   meas tran q_first integ i(vsrc0) from=3u to=4.5u
   meas tran q_entry integ i(vsrc0) from=11.6u to=13.1u
   meas tran q_again integ i(vsrc0) from=14.6u to=16.1u
+  let first_fc = -1e15 * q_first
+  let entry_fc = -1e15 * q_entry
+  let again_fc = -1e15 * q_again
   let bus_parked_{$name}_mv = 1e3 * bus_parked
-  let charge_first_{$name}_fc = -1e15 * q_first
-  let charge_entry_{$name}_fc = -1e15 * q_entry
-  let charge_again_{$name}_fc = -1e15 * q_again
+  let charge_first_{$name}_fc = first_fc
+  let charge_entry_{$name}_fc = entry_fc
+  let charge_again_{$name}_fc = again_fc
   print bus_parked_{$name}_mv charge_first_{$name}_fc charge_entry_{$name}_fc charge_again_{$name}_fc
-  let this = abs(charge_first_{$name}_fc)
+  let this = abs(first_fc)
   if this > $first
     set first = $&this
   end
-  let this = abs(charge_again_{$name}_fc)
-  if abs(charge_entry_{$name}_fc) > this
-    let this = abs(charge_entry_{$name}_fc)
+  let this = abs(again_fc)
+  if abs(entry_fc) > this
+    let this = abs(entry_fc)
   end
   if this > $again
     set again = $&this
