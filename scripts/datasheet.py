@@ -39,7 +39,6 @@ CORES = 4
 POLL_SECONDS = 5
 DPI = 100
 PLOT_LIMIT_BYTES = 60_000
-PINS = ("in0", "in1", "in2", "in3", "pad", "ibias", "sel0", "sel1", "pd", "clk", "rst_n", "vdd", "vss")
 ANALOG_BLOCKS = ("lyntap_mux", "lyntap_bias", "lyntap_core", "lyntap_iso")
 BUILT = {
     **{f"build/gds/{block}.gds": ["layout/*.py"] for block in ANALOG_BLOCKS},
@@ -775,39 +774,50 @@ In power-down every channel is open and the output stage is off, with a foot swi
 
 BLOCK_DIAGRAM = """\
 ```
- in0 ──┐                  ┌─────────────── lyntap_core ──────────────────┐             lyntap_iso
- in1 ──┤   lyntap_mux     │                                              │         ┌──────────────────────┐
- in2 ──┼── 4 x TG ── bus ─┼─► inp  lyntap_input ── out1 ──► lyntap_output├─ out ─┬─┼─┬─[ R_iso ]──────────┼── pad
- in3 ──┘      ▲           │   inn ◄─────────────────────────────────────┐│       │ │ ├─|>|─ vdd           │
-              │ ch[3:0]   └──────────▲──────────────────────────────────┘┴───────┘ │ └─|<|─ vss           │
- sel[1:0] ─┐  │                      │ vbp, pd_ana, pd_n                           └──────────────────────┘
- pd ───────┼─► lyntap_ctrl ─ pd_ana ─► lyntap_bias ◄── ibias (1 uA drawn out of the pin)
- clk ──────┤
- rst_n ────┘
+ in0 ───┐                       ┌──────────────── lyntap_core ────────────────┐            lyntap_iso
+ in1 ───┤      lyntap_mux       │                                             │        ┌──────────────────────┐
+  ..    ├── N x T-switch ─ bus ─┼─► inp  lyntap_input ── out1 ─► lyntap_output├─ out ─┬┼─┬─[ R_iso ]──────────┼── pad
+ inN-1 ─┘     ▲    ▲    ▲       │   inn ◄────────────────────────────────────┐│       ││ ├─|>|─ vdd           │
+              │    │    │       └──────────▲─────────────────────────────────┘┴───────┤│ └─|<|─ vss           │
+              │    │    │                  │ vbp, pd_ana, pd_n                        │└──────────────────────┘
+              │    │    └── guard ─────────┼──────────────────────────────────────────┘
+              │    │ park                  │
+ sel ───────┐ │    │                       │
+ pd ────────┼─► lyntap_ctrl ── pd_ana ─────► lyntap_bias ◄── ibias (1 uA drawn out of the pin)
+ clk ───────┤   ch[N-1:0]
+ rst_n ─────┘
 ```"""
 
 
 PIN_ROWS = [
-    ("in0, in1, in2, in3", "analog input", "Internal nodes, one of which is routed to the pad"),
-    ("pad", "analog output", "Buffered node, through the isolation resistor to the test pad"),
+    ("in0 .. inN-1", "analog input", "Internal nodes, one of which is routed to the pad. In use 0.1 V to VDD - 0.65 V; an unobserved node may sit anywhere from 0 V to vdd"),
+    ("pad", "analog output", "Buffered node, through the isolation resistor to the test pad. High impedance in power-down"),
     ("ibias", "bias", "Reference of the bias block. An external sink draws 1 uA out of the pin"),
-    ("sel0, sel1", "digital input", "Channel select, registered on clk. The channel number is {sel1, sel0}"),
-    ("pd", "digital input", "Power-down, registered on clk. High opens every channel and turns the buffer off"),
+    ("sel0 .. sel(log2 N - 1)", "digital input", "Channel select, registered on clk. A change opens every channel for two clock cycles before the new one closes"),
+    ("pd", "digital input", "Power-down, registered on clk. High turns the buffer off and leaves the selected channel closed, so the bus follows its node"),
     ("clk", "digital input", "Control clock, up to 50 MHz"),
-    ("rst_n", "digital input", "Asynchronous reset, active low"),
+    ("rst_n", "digital input", "Asynchronous reset, active low. Opens every channel, parks the bus at vss until the first channel closes, and turns the buffer off"),
     ("vdd", "supply", "1.08 to 1.32 V"),
     ("vss", "ground", ""),
 ]
 
+# Pins of the top cell of each channel count, in subcircuit order.
+PINS = {
+    "lyntap": ("in0", "in1", "in2", "in3", "pad", "ibias", "sel0", "sel1", "pd", "clk", "rst_n", "vdd", "vss"),
+    "lyntap8": ("in0", "in1", "in2", "in3", "in4", "in5", "in6", "in7", "pad", "ibias", "sel0", "sel1", "sel2",
+                "pd", "clk", "rst_n", "vdd", "vss"),
+}
+
 
 def check_pins():
-    text = (ROOT / "cells" / "lyntap.spice").read_text()
-    match = re.search(r"(?im)^\.subckt\s+lyntap\s+(.*)$", text)
-    if not match:
-        raise DatasheetError("cells/lyntap.spice has no .subckt lyntap line")
-    ports = tuple(match.group(1).split())
-    if ports != PINS:
-        raise DatasheetError(f"lyntap has the pins {' '.join(ports)}, but the datasheet lists {' '.join(PINS)}")
+    for top, pins in PINS.items():
+        text = (ROOT / "cells" / f"{top}.spice").read_text()
+        match = re.search(rf"(?im)^\.subckt\s+{top}\s+(.*)$", text)
+        if not match:
+            raise DatasheetError(f"cells/{top}.spice has no .subckt {top} line")
+        ports = tuple(match.group(1).split())
+        if ports != pins:
+            raise DatasheetError(f"{top} has the pins {' '.join(ports)}, but the datasheet lists {' '.join(pins)}")
 
 
 def passives(corner):
