@@ -16,14 +16,20 @@ all: ctrl
 # ============================================================================
 # Control netlist
 # ============================================================================
-# The gate netlist is committed as cells/lyntap_ctrl.spice; this rebuilds it.
+# The gate netlists of four and eight channels are committed as
+# cells/lyntap_ctrl.spice and cells/lyntap_ctrl8.spice; this rebuilds both.
 
 build/ctrl/lyntap_ctrl.json: rtl/lyntap_ctrl.sv scripts/ctrl_synth.ys
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.log -s scripts/ctrl_synth.ys
 
-ctrl: build/ctrl/lyntap_ctrl.json scripts/ctrl_spice.py
+build/ctrl/lyntap_ctrl8.json: rtl/lyntap_ctrl.sv scripts/ctrl_synth.ys scripts/ctrl_synth8.ys
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth8.log -s scripts/ctrl_synth8.ys
+
+ctrl: build/ctrl/lyntap_ctrl.json build/ctrl/lyntap_ctrl8.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/lyntap_ctrl.json cells/lyntap_ctrl.spice
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/lyntap_ctrl8.json cells/lyntap_ctrl8.spice
 
 # ============================================================================
 # Model

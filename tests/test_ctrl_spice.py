@@ -13,10 +13,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 WRITER = ROOT / "scripts" / "ctrl_spice.py"
 CASES = ROOT / "tests" / "cases" / "ctrl"
-CELL = ROOT / "cells" / "lyntap_ctrl.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PORTS = "clk rst_n sel0 sel1 pd ch0 ch1 ch2 ch3 pd_ana vdd vss"
+SUBCIRCUITS = {
+    "lyntap_ctrl.spice":
+        ".subckt lyntap_ctrl  clk rst_n sel0 sel1 pd ch0 ch1 ch2 ch3 pd_ana park vdd vss",
+    "lyntap_ctrl8.spice":
+        ".subckt lyntap_ctrl8 clk rst_n sel0 sel1 sel2 pd ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 "
+        "pd_ana park vdd vss",
+}
 
 
 def run_writer(case, workdir):
@@ -81,20 +86,22 @@ def test_usage_without_arguments():
 
 # committed control netlist
 
-def test_committed_netlist_matches_kit():
-    text = CELL.read_text()
-    assert f".subckt lyntap_ctrl {PORTS}" in text.splitlines()
+@pytest.mark.parametrize("name", sorted(SUBCIRCUITS))
+def test_committed_netlist_matches_kit(name):
+    text = (ROOT / "cells" / name).read_text()
+    subcircuits = [line.split() for line in text.splitlines() if line.startswith(".subckt")]
+    assert subcircuits == [SUBCIRCUITS[name].split()]
     assert ".include" not in text.lower()
 
     pins = kit_pins()
     lines = element_lines(text)
     assert not [line for line in lines if line[0] in "vV"]
-    kinds = set()
+    kinds = []
     for line in lines:
         words = line.split()
         kind = words[-1]
         assert kind in pins, line
         assert len(words) - 2 == len(pins[kind]), line
         assert words[-3:-1] == ["vdd", "vss"], line
-        kinds.add(kind)
-    assert "sg13g2_lgcp_1" in kinds
+        kinds.append(kind)
+    assert kinds.count("sg13g2_lgcp_1") == 1
