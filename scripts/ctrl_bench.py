@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -13,7 +14,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "lyntap_ctrl.sv"
-SYNTH_SCRIPT = ROOT / "scripts" / "ctrl_synth.ys"
+SYNTH_SCRIPTS = {4: ROOT / "scripts" / "ctrl_synth.ys",
+                 8: ROOT / "scripts" / "ctrl_synth8.ys"}
+GATE_MODULES = {4: "lyntap_ctrl", 8: "lyntap_ctrl8"}
 TESTBENCH = [ROOT / "benches" / "ctrl" / "lyntap_ctrl_tb.sv",
              ROOT / "benches" / "ctrl" / "lyntap_ctrl_model.sv"]
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -23,10 +26,11 @@ TOOLS = ("yosys", "iverilog", "vvp")
 SEEDS  = (1, 2)
 CYCLES = 20000
 
-CHECKERS = ("model_mismatch", "one_hot", "break_before_make",
-            "power_down_order", "wake_up_order", "reset_state")
-COVERAGE = ("channel_changes", "power_downs", "wake_ups", "resets")
-SUMMARY_KEYS = (("seed", "cycles", "fast_cycles") + CHECKERS
+CHECKERS = ("model_mismatch", "one_hot", "break_before_make", "break_length",
+            "power_down_order", "wake_up_order", "park_state", "reset_state")
+COVERAGE = ("channel_changes", "changes_powered_down", "channels_closed", "power_downs",
+            "wake_ups", "park_releases", "resets")
+SUMMARY_KEYS = (("seed", "channels", "cycles", "fast_cycles") + CHECKERS
                 + ("failures", "unknown_outputs") + COVERAGE)
 SUMMARY_BEGIN = "ctrl_bench summary begin"
 SUMMARY_END = "ctrl_bench summary end"
@@ -111,44 +115,98 @@ def write_models(folder):
 
 # synthesis
 
-def synthesise(folder):
+def synthesise(folder, channels):
     """Run the project's Yosys script on a copy of the RTL in the run folder.
 
-    The script reads rtl/ and writes build/ctrl/ relative to where Yosys
-    starts, so starting it in a folder of the run keeps every file there.
+    The scripts read rtl/ and scripts/ and write build/ctrl/ relative to
+    where Yosys starts, so starting it in a folder of the run keeps every
+    file there.
     """
     work = folder / "synth"
     if work.exists():
         shutil.rmtree(work)
     (work / "rtl").mkdir(parents=True)
+    (work / "scripts").mkdir()
     shutil.copy(RTL, work / "rtl" / RTL.name)
+    for script in SYNTH_SCRIPTS.values():
+        shutil.copy(script, work / "scripts" / script.name)
 
     env = dict(os.environ, TMPDIR="/tmp")
-    run_tool(["yosys", "-s", str(SYNTH_SCRIPT)], work, folder / "synth.log",
+    script = Path("scripts") / SYNTH_SCRIPTS[channels].name
+    run_tool(["yosys", "-s", str(script)], work, folder / "synth.log",
              "Yosys synthesis", env)
-    netlist = work / "build" / "ctrl" / "lyntap_ctrl.v"
-    if not netlist.is_file():
-        raise BenchError(f"Yosys left no gate netlist at {netlist}")
-    return work / "rtl" / RTL.name, netlist
+    module = GATE_MODULES[channels]
+    netlist = work / "build" / "ctrl" / f"{module}.v"
+    json_netlist = work / "build" / "ctrl" / f"{module}.json"
+    for path in (netlist, json_netlist):
+        if not path.is_file():
+            raise BenchError(f"Yosys left no gate netlist at {path}")
+    return work / "rtl" / RTL.name, netlist, json_netlist
+
+
+# flip-flops
+
+LIBERTY_CELL = re.compile(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{', re.M)
+LIBERTY_FF = re.compile(r"^\s*ff\s*\(", re.M)
+
+
+def flip_flop_cells(liberty):
+    """Names of the Liberty cells that hold an ff group (latches are not counted)."""
+    starts = list(LIBERTY_CELL.finditer(liberty))
+    if not starts:
+        raise BenchError("the Liberty holds no cell")
+    ends = [match.start() for match in starts[1:]] + [len(liberty)]
+    names = {match.group(1) for match, end in zip(starts, ends)
+             if LIBERTY_FF.search(liberty, match.end(), end)}
+    if not names:
+        raise BenchError("the Liberty holds no flip-flop cell")
+    return names
+
+
+def count_flip_flops(json_text, cells):
+    """Flip-flop instances in the top module of a Yosys JSON gate netlist."""
+    try:
+        modules = json.loads(json_text)["modules"]
+        tops = [module for module in modules.values()
+                if str(module.get("attributes", {}).get("top", "0")).strip("0")]
+        if len(tops) != 1:
+            raise BenchError(f"the gate netlist has {len(tops)} top modules, not one")
+        kinds = [cell["type"] for cell in tops[0]["cells"].values()]
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"the gate netlist cannot be read as Yosys JSON: {error!r}")
+    count = sum(kind in cells for kind in kinds)
+    if count == 0:
+        raise BenchError("the gate netlist holds no flip-flop")
+    return count
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {what} {path}: {error.strerror}")
 
 
 # simulation
 
-def compile_bench(folder, name, design, models):
+def compile_bench(folder, name, design, models, channels, gate_module=None):
     sources = [str(path) for path in TESTBENCH + [design] + models]
     program = folder / f"{name}.vvp"
-    run_tool(["iverilog", "-g2012", "-s", TOP, "-o", str(program)] + sources,
+    options = ["-P", f"{TOP}.CHANNELS={channels}"]
+    if gate_module:
+        options += [f"-DGATE_NETLIST={gate_module}"]
+    run_tool(["iverilog", "-g2012", "-s", TOP, "-o", str(program)] + options + sources,
              folder, folder / f"{name}_compile.log", f"Icarus compile of the {name} bench")
     return program
 
 
-def simulate(folder, name, program, seed, cycles):
+def simulate(folder, name, program, seed, cycles, channels):
     log = folder / f"{name}_seed{seed}.log"
     command = ["vvp", "-n", str(program), f"+seed={seed}", f"+cycles={cycles}",
                f"+fast_cycles={cycles // 2}"]
     text = run_tool(command, folder, log, f"Icarus run of the {name} bench, seed {seed}")
     summary = parse_summary(text, log)
-    check_run(summary, seed, cycles, log)
+    check_run(summary, seed, cycles, channels, log)
     return summary, [line for line in text.splitlines() if line.startswith("FAIL ")]
 
 
@@ -188,9 +246,12 @@ def parse_summary(text, source):
     return summary
 
 
-def check_run(summary, seed, cycles, source):
+def check_run(summary, seed, cycles, channels, source):
     if summary["seed"] != seed:
         raise BenchError(f"{source}: the run used seed {summary['seed']}, not {seed}")
+    if summary["channels"] != channels:
+        raise BenchError(f"{source}: the run was built for {summary['channels']} channels, "
+                         f"not {channels}")
     if summary["cycles"] != cycles or summary["fast_cycles"] != cycles // 2:
         raise BenchError(f"{source}: the run checked {summary['cycles']} cycles "
                          f"({summary['fast_cycles']} at clock speed), not {cycles} "
@@ -199,6 +260,9 @@ def check_run(summary, seed, cycles, source):
     if idle:
         raise BenchError(f"{source}: the random sequence gave no {', '.join(idle)}, "
                          "so some checkers never ran")
+    if summary["channels_closed"] != channels:
+        raise BenchError(f"{source}: only {summary['channels_closed']} of {channels} "
+                         "channels were ever closed")
 
 
 def totals(runs):
@@ -219,25 +283,33 @@ def totals(runs):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Run the control testbench on the RTL and the gate netlist in $SIGNOFF_DIR.")
+    parser.add_argument("--channels", type=int, choices=sorted(SYNTH_SCRIPTS), default=4,
+                        help="channel count of the control (default 4)")
     parser.add_argument("--cycles", type=int, default=CYCLES,
                         help=f"cycles checked in each run (default {CYCLES})")
     arguments = parser.parse_args(argv)
     if arguments.cycles < 2:
         parser.error("--cycles must be 2 or more")
+    channels = arguments.channels
 
     try:
         folder = run_folder()
         check_tools()
         models = write_models(folder)
-        rtl, netlist = synthesise(folder)
+        rtl, netlist, json_netlist = synthesise(folder, channels)
+        liberty = json_netlist.parent / "stdcell_typ.lib"
+        flip_flops = count_flip_flops(read_text(json_netlist, "the gate netlist"),
+                                      flip_flop_cells(read_text(liberty, "the Liberty")))
 
         runs = {}
         failures_seen = []
-        for name, design in (("rtl", rtl), ("gates", netlist)):
-            program = compile_bench(folder, name, design, models)
+        for name, design, module in (("rtl", rtl, None),
+                                     ("gates", netlist, GATE_MODULES[channels])):
+            program = compile_bench(folder, name, design, models, channels, module)
             runs[name] = []
             for seed in SEEDS:
-                summary, fail_lines = simulate(folder, name, program, seed, arguments.cycles)
+                summary, fail_lines = simulate(folder, name, program, seed,
+                                               arguments.cycles, channels)
                 runs[name].append(summary)
                 failures_seen += [f"{name} seed {seed}: {line}"
                                   for line in fail_lines[:FAIL_LINES_SHOWN]]
@@ -249,6 +321,7 @@ def main(argv=None):
         print(line, file=sys.stderr)
     for key, value in totals(runs).items():
         print(f"{key} = {value}")
+    print(f"flip_flops = {flip_flops}")
     return 0
 
 
