@@ -10,10 +10,18 @@ CTRL_KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 # Design
 # ============================================================================
 
+# config8.mk sets the channel count to 8 and includes this file. The
+# eight-channel run keeps the RTL's module name and works under its own
+# nickname.
+
+CTRL_CHANNELS             ?= 4
+CTRL_SUFFIX               := $(if $(filter 4,$(CTRL_CHANNELS)),,$(CTRL_CHANNELS))
+
 export PLATFORM            = ihp-sg13g2
 export DESIGN_NAME         = lyntap_ctrl
-export DESIGN_NICKNAME     = lyntap_ctrl
+export DESIGN_NICKNAME     = lyntap_ctrl$(CTRL_SUFFIX)
 export VERILOG_FILES       = $(CTRL_ROOT)/rtl/lyntap_ctrl.sv
+export VERILOG_TOP_PARAMS  = CHANNELS $(CTRL_CHANNELS)
 export SYNTH_HDL_FRONTEND  = slang
 export SDC_FILE            = $(CTRL_FLOW_DIR)/constraint.sdc
 

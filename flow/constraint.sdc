@@ -16,14 +16,15 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 # Environment
 # ============================================================================
 
-set inputs  [get_ports {rst_n sel0 sel1 pd}]
-set outputs [get_ports {ch0 ch1 ch2 ch3 pd_ana}]
+set inputs  [get_ports {rst_n sel[*] pd}]
+set outputs [get_ports {ch[*] pd_ana park}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 
-# Each output drives the switch gates and inverters of one mux channel, or
-# the bias and core power-down gates, across the analog area (pF).
+# Each output drives the switch gates and inverters of one mux channel, the
+# park device, or the bias and core power-down gates, across the analog area
+# (pF).
 set_load 0.02 $outputs
 
 set_max_fanout     8   [current_design]

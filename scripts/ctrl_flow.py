@@ -3,6 +3,7 @@
 # ctrl_flow.py  control logic to GDS, timed at two corners
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -13,12 +14,16 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "lyntap_ctrl"
 VARIANT = "base"
+
+# channel count: flow settings and the design's nickname in the flow
+DESIGNS = {
+    4: (ROOT / "flow" / "config.mk",  "lyntap_ctrl"),
+    8: (ROOT / "flow" / "config8.mk", "lyntap_ctrl8"),
+}
 
 DERATE_PCT = 5
 CORNERS = {
@@ -219,7 +224,7 @@ def required_dir(name):
 
 # flow
 
-def run_flow(run_dir, flow_home):
+def run_flow(run_dir, flow_home, config):
     work = run_dir / "orfs"
     if work.exists():
         shutil.rmtree(work)
@@ -228,7 +233,7 @@ def run_flow(run_dir, flow_home):
     env = dict(os.environ, TMPDIR="/tmp")
     for target, minutes in STEPS:
         command = ["make", "-f", str(flow_home / "Makefile"),
-                   f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", target]
+                   f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", target]
         run(command, run_dir, env, run_dir / f"flow_{target}.log", minutes, f"flow step {target}")
     return work
 
@@ -302,7 +307,13 @@ def time_corner(run_dir, results, corner, liberty):
 # Main
 # ============================================================================
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Run the kit's OpenROAD flow on the control in $SIGNOFF_DIR and time it.")
+    parser.add_argument("--channels", type=int, choices=sorted(DESIGNS), default=4,
+                        help="channel count of the control (default 4)")
+    config, design = DESIGNS[parser.parse_args(argv).channels]
+
     signal.signal(signal.SIGTERM, stop_running)
     try:
         run_dir = required_dir("SIGNOFF_DIR")
@@ -312,10 +323,10 @@ def main():
             if not (kit / name).is_file():
                 raise FlowError(f"the kit's {corner} Liberty {kit / name} is missing")
 
-        work = run_flow(run_dir, flow_home)
-        results = work / "results" / PLATFORM / DESIGN / VARIANT
-        logs = work / "logs" / PLATFORM / DESIGN / VARIANT
-        reports = work / "reports" / PLATFORM / DESIGN / VARIANT
+        work = run_flow(run_dir, flow_home, config)
+        results = work / "results" / PLATFORM / design / VARIANT
+        logs = work / "logs" / PLATFORM / design / VARIANT
+        reports = work / "reports" / PLATFORM / design / VARIANT
         for name in ("6_final.odb", "6_final.spef"):
             if not (results / name).is_file():
                 raise FlowError(f"the flow left no {results / name}")

@@ -82,8 +82,8 @@ def test_bad_route_report_fails(log, report, message):
 
 # run folder
 
-def run_bench(env):
-    return subprocess.run([sys.executable, str(SCRIPT)], env=env,
+def run_bench(env, *arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], env=env,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -100,3 +100,21 @@ def test_missing_run_folder_fails(tmp_path):
     assert result.returncode == 1
     assert "no folder" in result.stderr
     assert result.stdout == ""
+
+
+# channel count
+
+def test_each_count_has_its_own_settings_and_nickname():
+    assert set(ctrl_flow.DESIGNS) == {4, 8}
+    (config4, name4), (config8, name8) = ctrl_flow.DESIGNS[4], ctrl_flow.DESIGNS[8]
+    assert config4.is_file() and config8.is_file()
+    assert (name4, name8) == ("lyntap_ctrl", "lyntap_ctrl8")
+    assert "CTRL_CHANNELS = 8" in config8.read_text()
+
+
+def test_other_channel_count_is_refused(tmp_path):
+    result = run_bench(dict(os.environ, SIGNOFF_DIR=str(tmp_path)), "--channels", "6")
+    assert result.returncode == 2
+    assert "invalid choice: 6" in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "orfs").exists()
