@@ -31,13 +31,14 @@
 vdd     vdd   0     {vdd}
 ibias   ibias 0     1u
 vpd     pd_ana 0    0
+vpark   park  0     0
 vch0    ch0   0     {selected == 0 ? vdd : 0}
 vch1    ch1   0     {selected == 1 ? vdd : 0}
 vch2    ch2   0     0
 vch3    ch3   0     0
 
 * tap in unity gain
-xmux    in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus   vdd 0  lyntap_mux
+xmux    in0   in1   in2   in3   ch0   ch1   ch2   ch3   pd_ana pd_n park out bus vdd 0 lyntap_mux
 xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
 xinput  bus   out   out1  rise  vbp   pd_n  vdd 0                  lyntap_input
 xoutput out1  rise  out   vbp   pd_ana vdd  0                      lyntap_output

@@ -4,13 +4,8 @@
 * with the other nodes at the top and then at the bottom of the range.
 
 .param vdd=1.2 vtop={vdd-0.65}
+.param near=0.3 far={vtop} pdown=0
 .include static.inc
-
-* node levels
-vsrc0   src0  0     0.3
-vsrc1   src1  0     {vtop}
-vsrc2   src2  0     {vtop}
-vsrc3   src3  0     {vtop}
 
 .control
 set num_threads=1
@@ -18,9 +13,8 @@ set wr_singlescale
 set wr_vecnames
 dc vsrc0 0.08 0.45 0.01
 wrdata sweep_top.txt v(src0) v(pad)
-alter vsrc1 dc=0.1
-alter vsrc2 dc=0.1
-alter vsrc3 dc=0.1
+alterparam far=0.1
+reset
 dc vsrc0 0.08 0.45 0.01
 wrdata sweep_bottom.txt v(src0) v(pad)
 .endc

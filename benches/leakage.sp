@@ -5,14 +5,11 @@
 * node 0 at the bottom and once at the top.
 
 .param vdd=1.2 vtop={vdd-0.65}
-.include static.inc
 
 * node levels, swapped between the two runs
-.param swap=0
-vsrc0   src0  0     {swap ? vtop : 0.1}
-vsrc1   src1  0     {swap ? 0.1 : vtop}
-vsrc2   src2  0     {swap ? 0.1 : vtop}
-vsrc3   src3  0     {swap ? 0.1 : vtop}
+.param swap=0 pdown=0
+.param near={swap ? vtop : 0.1} far={swap ? 0.1 : vtop}
+.include static.inc
 
 .control
 set num_threads=1
@@ -21,8 +18,9 @@ let leak = vector(3)
 let leak[0] = abs(i(vsrc1))
 let leak[1] = abs(i(vsrc2))
 let leak[2] = abs(i(vsrc3))
-let leak_na = 1e9 * vecmax(leak)
-print leak_na
+let leak_low_na = 1e9 * vecmax(leak)
+print leak_low_na
+set low = $&leak_low_na
 alterparam swap=1
 reset
 op
@@ -30,7 +28,11 @@ let leak = vector(3)
 let leak[0] = abs(i(vsrc1))
 let leak[1] = abs(i(vsrc2))
 let leak[2] = abs(i(vsrc3))
-let leak_na = 1e9 * vecmax(leak)
-print leak_na
+let leak_top_na = 1e9 * vecmax(leak)
+let each = vector(2)
+let each[0] = $low
+let each[1] = leak_top_na
+let leak_na = vecmax(each)
+print leak_top_na leak_na
 .endc
 .end

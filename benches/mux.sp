@@ -2,15 +2,19 @@
 * ----------------------------------------------------------------------------
 * Channel 0 is closed by static levels. Its node steps across the input range
 * in 24 steps with the bus 1 mV either side of it, so the gate current of the
-* closed switch, common to both points, drops out of the resistance. Two more
-* muxes hold their deselected nodes at 0 V and at vdd, the selected node and
-* the bus at the other end of the range.
+* closed switch, common to both points, drops out of the resistance. out, the
+* guard of the open middle nodes, follows the node on a source of its own. Two
+* more muxes hold their deselected nodes at 0 V and at vdd, the selected node,
+* the bus and out at the other end of the range.
 
 .param vdd=1.2 vtop={vdd-0.65}
 .include ../cells/lyntap_mux.spice
 
 * supply and static control
 vdd     vdd    0      {vdd}
+vpd     pd_ana 0      0
+vpdn    pd_n   0      {vdd}
+vpark   park   0      0
 vch0    ch0    0      {vdd}
 vch1    ch1    0      0
 vch2    ch2    0      0
@@ -21,20 +25,21 @@ vplace  place  0      0
 enode   base   0      place 0  {(vtop - 0.1) / 24}
 vnode   node   base   0.1
 vbus    bus    node   0
+eout    out    0      node 0 1
 vfar    far    0      0.1
-xsweep  node   far    far    far    ch0  ch1  ch2  ch3  bus    vdd 0  lyntap_mux
+xsweep  node far far far ch0 ch1 ch2 ch3 pd_ana pd_n park out bus vdd 0 lyntap_mux
 
-* deselected nodes at 0 V, selected node and bus at the top
+* deselected nodes at 0 V, selected node, bus and out at the top
 vtoplo  toplo  0      {vtop}
 vdeslo  deslo  0      0
 vothlo  othlo  0      0
-xlow    toplo  deslo  othlo  othlo  ch0  ch1  ch2  ch3  toplo  vdd 0  lyntap_mux
+xlow    toplo deslo othlo othlo ch0 ch1 ch2 ch3 pd_ana pd_n park toplo toplo vdd 0 lyntap_mux
 
-* deselected nodes at vdd, selected node and bus at the bottom
+* deselected nodes at vdd, selected node, bus and out at the bottom
 vbothi  bothi  0      0.1
 vdeshi  deshi  0      {vdd}
 vothhi  othhi  0      {vdd}
-xhigh   bothi  deshi  othhi  othhi  ch0  ch1  ch2  ch3  bothi  vdd 0  lyntap_mux
+xhigh   bothi deshi othhi othhi ch0 ch1 ch2 ch3 pd_ana pd_n park bothi bothi vdd 0 lyntap_mux
 
 * An abstol of 1e-17 leaves points of the sweep unconverged at -40 C, with
 * nA of false leakage, so it is kept at 1e-15.

@@ -1,9 +1,9 @@
 * powerdown.sp  pad current of the powered-down tap
 * ----------------------------------------------------------------------------
-* Three copies of the tap without its control, powered down with every
-* channel open, hold the pad at 0.1 V, at VDD - 0.65 V and at vdd. A current
-* the tap sinks from the pad is positive. The row takes the larger of the
-* first two, and the figure at vdd is stated.
+* Three copies of the tap without its control, powered down with channel 0
+* still closed on its node, hold the pad at 0.1 V, at VDD - 0.65 V and at
+* vdd. A current the tap sinks from the pad is positive. The row takes the
+* larger of the first two, and the figure at vdd is stated.
 
 .param vdd=1.2
 .include ../cells/lyntap_mux.spice
@@ -14,7 +14,8 @@
 * supply and static control
 vdd     vdd   0     {vdd}
 vpd     pd_ana 0    {vdd}
-vch0    ch0   0     0
+vpark   park  0     0
+vch0    ch0   0     {vdd}
 vch1    ch1   0     0
 vch2    ch2   0     0
 vch3    ch3   0     0
@@ -31,7 +32,7 @@ rsrc3   src3  in3   10k
 
 * tap with the pad at the bottom of the range
 ibias_lo  ibias_lo 0    1u
-xmux_lo   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_lo vdd 0  lyntap_mux
+xmux_lo   in0 in1 in2 in3 ch0 ch1 ch2 ch3 pd_ana pd_n_lo park out_lo bus_lo vdd 0 lyntap_mux
 xbias_lo  ibias_lo vbp_lo pd_ana pd_n_lo vdd 0                          lyntap_bias
 xcore_lo  bus_lo out_lo out_lo vbp_lo pd_ana pd_n_lo vdd 0              lyntap_core
 xiso_lo   out_lo pad_lo vdd 0 lyntap_iso
@@ -39,7 +40,7 @@ vpad_lo   pad_lo 0      0.10
 
 * tap with the pad at the top of the range
 ibias_hi  ibias_hi 0    1u
-xmux_hi   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_hi vdd 0  lyntap_mux
+xmux_hi   in0 in1 in2 in3 ch0 ch1 ch2 ch3 pd_ana pd_n_hi park out_hi bus_hi vdd 0 lyntap_mux
 xbias_hi  ibias_hi vbp_hi pd_ana pd_n_hi vdd 0                          lyntap_bias
 xcore_hi  bus_hi out_hi out_hi vbp_hi pd_ana pd_n_hi vdd 0              lyntap_core
 xiso_hi   out_hi pad_hi vdd 0 lyntap_iso
@@ -47,13 +48,13 @@ vpad_hi   pad_hi 0      {vdd - 0.65}
 
 * tap with the pad at vdd
 ibias_vd  ibias_vd 0    1u
-xmux_vd   in0   in1   in2   in3   ch0   ch1   ch2   ch3   bus_vd vdd 0  lyntap_mux
+xmux_vd   in0 in1 in2 in3 ch0 ch1 ch2 ch3 pd_ana pd_n_vd park out_vd bus_vd vdd 0 lyntap_mux
 xbias_vd  ibias_vd vbp_vd pd_ana pd_n_vd vdd 0                          lyntap_bias
 xcore_vd  bus_vd out_vd out_vd vbp_vd pd_ana pd_n_vd vdd 0              lyntap_core
 xiso_vd   out_vd pad_vd vdd 0 lyntap_iso
 vpad_vd   pad_vd 0      {vdd}
 
-* rshunt gives the floating bus and the idle core nodes a DC path
+* rshunt gives the idle core nodes a DC path
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1

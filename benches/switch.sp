@@ -6,13 +6,17 @@
 * PMOS are both weak between the middle and the top. The bus steps 1 mV
 * either side of the node, so the gate current of the closed switch, common
 * to both points, drops out of the resistance. The open channels sit at the
-* far end of the range on sources of their own.
+* far end of the range on sources of their own, and out, the guard of their
+* middle nodes, sits at the node's level on a source of its own.
 
 .param vdd=1.2 vtop={vdd-0.65}
 .include ../cells/lyntap_mux.spice
 
 * supply and static control
 vdd     vdd   0     {vdd}
+vpd     pd_ana 0    0
+vpdn    pd_n  0     {vdd}
+vpark   park  0     0
 vch0    ch0   0     {vdd}
 vch1    ch1   0     0
 vch2    ch2   0     0
@@ -24,27 +28,31 @@ vstep   step  0     0
 * bottom of the range
 vlow    low      0     0.1
 vbuslow buslow   step  0.1
+voutlow outlow   0     0.1
 vfarlow farlow   0     {vtop}
-xlow    low   farlow farlow farlow ch0 ch1 ch2 ch3 buslow vdd 0 lyntap_mux
+xlow    low farlow farlow farlow ch0 ch1 ch2 ch3 pd_ana pd_n park outlow buslow vdd 0 lyntap_mux
 
 * middle
 vmid    mid      0     0.3
 vbusmid busmid   step  0.3
+voutmid outmid   0     0.3
 vfarmid farmid   0     0.1
-xmid    mid   farmid farmid farmid ch0 ch1 ch2 ch3 busmid vdd 0 lyntap_mux
+xmid    mid farmid farmid farmid ch0 ch1 ch2 ch3 pd_ana pd_n park outmid busmid vdd 0 lyntap_mux
 
 * top
 vtop    top      0     {vtop}
 vbustop bustop   step  {vtop}
+vouttop outtop   0     {vtop}
 vfartop fartop   0     0.1
-xtop    top   fartop fartop fartop ch0 ch1 ch2 ch3 bustop vdd 0 lyntap_mux
+xtop    top fartop fartop fartop ch0 ch1 ch2 ch3 pd_ana pd_n park outtop bustop vdd 0 lyntap_mux
 
 * sweep over the range
 .param place=0
 vsweep  sweep    0     {0.1 + (vtop - 0.1) * place / 12}
 vbussw  bussweep step  {0.1 + (vtop - 0.1) * place / 12}
+voutsw  outsweep 0     {0.1 + (vtop - 0.1) * place / 12}
 vfarsw  farsweep 0     0.1
-xsweep  sweep farsweep farsweep farsweep ch0 ch1 ch2 ch3 bussweep vdd 0 lyntap_mux
+xsweep  sweep farsweep farsweep farsweep ch0 ch1 ch2 ch3 pd_ana pd_n park outsweep bussweep vdd 0 lyntap_mux
 
 * The wells carry a few fA at -40 C, so the tolerances are tight. An abstol
 * of 1e-17 left the operating point to ngspice's transient fallback at

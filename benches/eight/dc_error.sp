@@ -1,0 +1,1 @@
+../dc_error.sp

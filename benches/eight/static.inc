@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* static.inc  eight-channel tap without its control, channel 0 closed
+* ----------------------------------------------------------------------------
+* Each bench sets vtop, near (node 0), far (every other node) and pdown,
+* which powers the buffer down with channel 0 still closed.
+
+.include ../../cells/lyntap_mux8.spice
+.include ../../cells/lyntap_bias.spice
+.include ../../cells/lyntap_core.spice
+.include ../../cells/lyntap_iso.spice
+
+* supply, reference and static control
+vdd     vdd    0     {vdd}
+ibias   ibias  0     1u
+vpd     pd_ana 0     {pdown ? vdd : 0}
+vpark   park   0     0
+vch0    ch0    0     {vdd}
+vch1    ch1    0     0
+vch2    ch2    0     0
+vch3    ch3    0     0
+vch4    ch4    0     0
+vch5    ch5    0     0
+vch6    ch6    0     0
+vch7    ch7    0     0
+
+* tap, unity-gain wire and pad resistance
+xmux    in0 in1 in2 in3 in4 in5 in6 in7 ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 pd_ana pd_n park out bus vdd 0 lyntap_mux8
+xbias   ibias vbp   pd_ana pd_n vdd 0                              lyntap_bias
+xcore   bus   out   out   vbp   pd_ana pd_n vdd 0                  lyntap_core
+xiso    out   pad   vdd 0 lyntap_iso
+rpad    pad   0     1meg
+
+* node levels and source impedance
+vsrc0   src0  0     {near}
+vsrc1   src1  0     {far}
+vsrc2   src2  0     {far}
+vsrc3   src3  0     {far}
+vsrc4   src4  0     {far}
+vsrc5   src5  0     {far}
+vsrc6   src6  0     {far}
+vsrc7   src7  0     {far}
+rsrc0   src0  in0   10k
+rsrc1   src1  in1   10k
+rsrc2   src2  in2   10k
+rsrc3   src3  in3   10k
+rsrc4   src4  in4   10k
+rsrc5   src5  in5   10k
+rsrc6   src6  in6   10k
+rsrc7   src7  in7   10k
