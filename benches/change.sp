@@ -43,8 +43,10 @@ vclk3   ck2      ck3 pulse(0 {vdd} 12.1u  0.2n 0.2n 9.8n 20n 5)
 vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
 
 * rshunt puts 1 TOhm from every node to ground. Without it the route bench
-* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
-.options method=gear reltol=1e-4 rshunt=1e12
+* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias. With the
+* default abstol of 1 pA this deck stopped on the clamp diodes at the select
+* edge at 22 us (typical), and 0.1 pA runs through.
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-13
 .control
 set num_threads=1
 save v(pad) v(xdut.bus) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
