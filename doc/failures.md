@@ -297,3 +297,55 @@ The wakeup bench with the power-down entry and the second wake runs 22.6 us a ca
 ## 33. Second wake at fast_hot on ibias
 
 On the copy without the first clamp's diodes, the second wake at fast_hot with the top node and 50 pF stopped with 'Timestep too small' on ibias at the edge that closes the channel (the symptom of the design review, finding 17). Moving both bursts by 0.1 us only moved the stop. On the tree with the dpantenna clamp the same case ran to the end at every corner (wakeup bench, extracted tap), so the stop is a step-control hazard of the deck that this tree does not meet. It is recorded here because the cause was not found.
+
+## 34. Open channels leaking into the selected node
+
+Three deselected nodes at vdd pushed 2.96 nA out of a selected node at 0.1 V at fast_hot (design review, finding 28): each open PMOS of the released mux leaked 0.80 nA into the bus, whose only DC return is the closed switch, and seven would have pushed 5.6 nA. A switch between a node and the bus cannot be made to leak less than its off current with vdd across it, so the bus is kept away from every open node's voltage.
+
+Fix: each channel is a T-switch. A node-side switch of the released kind (thick-oxide NMOS 3/0.45 um beside an lv PMOS 2/2 um in a well on the node while closed and on vdd while open) and a bus-side switch (thick-oxide NMOS 3/0.9 um beside an lv PMOS 1/0.5 um) meet at a middle node, which a thick-oxide tie holds at a guard rail while the channel is open. The guard is out while the tap runs, so an open bus-side switch has only the buffer's offset across it, and vss in power-down. The bus-side PMOS's well follows the higher of the bus and the middle node through a well selector (finding 32), so no p+ region stands above its well when out slews away from the bus. The sizes were found with single devices (`python3 sizing/tswitch.py`), against a pair of switches in series at slow_cold and each open half at fast_hot. The table below gives the largest series resistance over the range at slow_cold and the open halves' leakage at fast_hot.
+
+| Node side, bus side | Largest R, slow_cold | Node at vdd | Node at 0 V | Bus side in power-down, bus at 0.67 V | Bus side running |
+|---|---|---|---|---|---|
+| 1/0.45 + 1/1, 1/0.45 + 1/1 (released halves) | 2255 kOhm | 0.80 nA | 0.22 nA | 0.144 nA | 0.011 nA |
+| 2/0.45 + 2/2, 2/0.45 + 2/2 | 1210 kOhm | 0.77 nA | 0.44 nA | 0.278 nA | 0.026 nA |
+| 2/0.45 + 2/2, 2/0.9 + 2/1 | 1399 kOhm | 0.77 nA | 0.44 nA | 0.181 nA | 0.020 nA |
+| 2/0.45 + 2/2, 2/0.9 + 1/0.5 | 1683 kOhm | 0.77 nA | 0.44 nA | 0.102 nA | 0.009 nA |
+| 3/0.45 + 2/2, 3/0.9 + 1/0.5 (taken) | 1420 kOhm | 0.78 nA | 0.50 nA | 0.112 nA | 0.009 nA |
+
+The open bus-side switch in power-down leaks through its p+ drain on the middle node (at vss) into a well on the bus, junction current and GIDL with vdd on the gate, which scales with the PMOS width and not its length (0.181 nA for both 2/1 and 2/2 um). The NMOS part falls from 0.12 to 0.03 nA as its length goes from 0.45 to 0.9 um, and the wider NMOS on both sides wins back the resistance. The node-side well's pull-up is 0.15/4 um, since its off current (0.127 nA at 0.15/2 um) flows into the selected node.
+
+## 35. The well selector leaked the bus in power-down
+
+A plain cross-coupled selector of two lv PMOS 0.15/2 um has, in an open channel in power-down, its middle-node side at vss and its well on the bus, so the PMOS from the middle node, with its gate on the bus, leaked 0.127 nA from a bus at 0.67 V at fast_hot (single devices), 0.9 nA for seven channels against the 2 nA aim. Fix: the middle-node branch is two PMOS 0.5/0.5 um in series, the second gated by pd_ana, so it is off in power-down and on while the tap runs. It is the wider branch (against 0.15/1 um from the bus), so while the tap runs the well's junction current is fed mostly from the guard and not from the bus.
+
+With the plan's bus-side sizes (thick-oxide NMOS 2/0.9 um and PMOS 2/1 um) the powered-down selected node at 0.67 V drew 1.75 nA with seven open channels at fast_hot (mux alone, schematic). With the sizes of section 34 it drew 1.21 nA.
+
+## 36. Well junctions in power-down with eight channels
+
+With each drawn well's junction added (the diodes of benches/eight/wells.inc on a copy of the eight-channel selected deck, extracted mux, fast_hot), the powered-down selected node at 0.67 V drew 2.04 nA against 1.24 nA without them. The nine wells at the bus's level (eight bus-side wells and the closed channel's node-side well) carry about 0.09 nA each at 125 C, most of it on their perimeter. Fix: the selector's bus-side PMOS went from 0.15/2 to 0.15/1 um, so the bus-side well shrank from 19.2 to 16.8 um2 (perimeter 20.6 to 18.6 um), and the same copy gave 1.95 nA in power-down and 0.49 nA running (1.02 and 0.37 nA with four channels). The committed selected bench does not carry the junctions, since the extraction gives none (signoff/pending, row nwell_junctions).
+
+## 37. Mux layout slips
+
+The first draw left the three Metal2 rails of the slice 0.20 um apart (DRC M2.b, 0.21 um), now 0.25 um. LVS found the two guard drivers drawn at L = 0.9 um against 0.45 um in the netlist; they were drawn long so that the gate contact clears both strips, and the netlist followed, since they carry leakage only. Lowering the bus-side well's tap by 0.15 um put it on the selector PMOS's pSD (DRC pSD.e and Cnt.g1, and LVS found a pnp in every channel), so it went back. One pitch left the bus-side well of a slice 1.72 um from the node-side well of the next, under NW.b1 (1.8 um), and the DRC decks passed it, so the slice pitch now keeps 1.8 um by construction.
+
+## 38. Control for either channel count
+
+A chparam after read_slang found no parameter to set, because read_slang elaborates the design while reading it. The eight-channel synthesis passes CHANNELS = 8 to read_slang with -G, renames the module to lyntap_ctrl8 and runs the shared mapping of scripts/ctrl_synth.ys through Yosys' `script FILE LABEL`. The OpenROAD flow takes the count through VERILOG_TOP_PARAMS.
+
+CI's check that the committed gate netlist equals its generator's output used `git diff --exit-code`, which passes a file that git does not track. .ci/run now also requires each of the two netlists to be tracked.
+
+The bench's power-down and wake checkers wanted every channel open at the edge that saw pd high and the channel closed only at the second edge out of power-down. With the selected channel kept closed in power-down (design review, findings 29 and 34) both failed on a correct design. They now check that pd_ana follows pd and that a closed channel on the present select stays closed, and a break-length checker requires three edges on one select to close that channel from any state out of reset.
+
+A slip that loads the code at the same edge as the enable falls keeps every zero-delay checker but the model comparison quiet, because the outputs are open after that edge either way and the break shrinks to one cycle, while the decoding glitch it makes has no delay in Icarus to show. The reference model's exact two-cycle break is the guard against it.
+
+## 39. Hold time of C_c
+
+The hold bench powers the running tap down and watches the voltage across C_c (extracted core, 5 pF at the pad, where the pad and the floating top plate fall fastest). Opening xmcs moves the held voltage by about 2.9 mV at once at typical, its channel charge. With a node at the top of the range the held voltage is negative, so the top plate follows the pad below vss as the pad decays into 1 MOhm, and once it passes about -0.2 V the drain junction of xmcs drains C_c (3.3 mV/us at typical near 14 us). That sets the hold time at every corner but slow_cold: 13.9 us at typical, 20.6 us at slow_hot, 2.9 us at fast_hot and 1360 us at slow_cold (extrapolated from the droop of the last 5 us where the 20 us run does not reach 10 mV, `signoff sim signoff/lyntap.toml hold`). At the cold corners that droop is mostly the pad's decay coupled through the top plate's parasitic capacitance, so the extrapolated figures err short. A 20 pF run at typical extrapolated to 309 us and missed the junction onset beyond its window, so the row uses 5 pF.
+
+The extracted core takes its inner net names from the schematic through LVS. A schematic change without its layout made LVS fail, the top plate came out as net_171_9_8_74, and the hold bench stopped with 'no such vector xcore.xoutput_comp' at every corner. The bench runs only on a core whose layout matches its schematic.
+
+## 40. Start-up of out1 at the first wake
+
+After a power-down longer than the hold time C_c holds about 0 V, out1 is at vss and out at 0 V. At the wake the load turns on as vbp falls while the driver is off, and the first stage cannot hold out1 down, so out1 rides up with out through the empty C_c and the driver takes the pad only when out1 reaches V_GS6. Any charge put on C_c while the driver is off leaves through out, which rises by C_c/(C_c + C_L) of out1's level first, 0.57 of it with 5 pF, so a lift of out1 alone cannot bring the smallest load to the 50 mV aim. Only a sink on out would, and it would pull the pad down at a wake after a short power-down.
+
+Attempt: four devices in lyntap_output. A follower (lv NMOS 1/0.13 um from vdd) lifts out1 while a node start is high, a replica of a driver finger at an eighth of its current density (lv NMOS 1/0.4 um on out1) pulls start low just below V_GS6, and a weak pull-up (lv PMOS 0.15/20 um, off in power-down) with a power-down clamp sets start. On the schematics at slow_cold (`signoff sim signoff/lyntap.toml wakeup --corner slow_cold --schematic`) the first wake's excursion to a node at 0.1 V fell from 247.5 to 104.7 mV with 5 pF, from 201.5 to 23.5 mV with 20 pF and from 138.0 to 13.8 mV with 50 pF, the slowest wake-up from 5.07 to 4.22 us, and no wake after a short power-down grew by more than 0.8 mV. Phase margin (65.16 to 65.20 deg at fast_hot, 50 pF), the pad current in power-down and settling were unchanged, and the supply current rose by 0.3 uA. It was not run at the other corners, with mismatch or on the extracted core, and the core's layout does not carry the four devices, so it is not in this release. The first wake's excursion, which stands for every power-down longer than the hold time, stays as stated.
