@@ -31,8 +31,10 @@ vsrc3   src3  0     {v3}
 * control sequence
 vrst    rst_src  0  pwl(0 0 1.5u 0 1.501u {vdd})
 vpd     pd_src   0  pwl(0 0 1u {vdd} 1.6u {vdd} 1.601u 0)
-vsel0   sel0_src 0  pwl(0 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0 22u 0 22.001u {vdd})
-vsel1   sel1_src 0  pwl(0 0 12u 0 12.001u {vdd})
+* The select inputs change with 10 ns edges. With 1 ns edges this deck
+* stopped on the clamp diodes at the select edge at 22 us (typical).
+vsel0   sel0_src 0  pwl(0 0 9u 0 9.01u {vdd} 12u {vdd} 12.01u 0 22u 0 22.01u {vdd})
+vsel1   sel1_src 0  pwl(0 0 12u 0 12.01u {vdd})
 
 * Four bursts in series, five cycles each. The first edge of each later
 * burst opens the old channel, at 9.1, 12.1 and 22.1 us, and the pad has
@@ -43,10 +45,8 @@ vclk3   ck2      ck3 pulse(0 {vdd} 12.1u  0.2n 0.2n 9.8n 20n 5)
 vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
 
 * rshunt puts 1 TOhm from every node to ground. Without it the route bench
-* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias. With the
-* default abstol of 1 pA this deck stopped on the clamp diodes at the select
-* edge at 22 us (typical), and 0.1 pA runs through.
-.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-13
+* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(pad) v(xdut.bus) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)

@@ -9,9 +9,6 @@
 * together as a rising step does.
 
 .param vdd=1.2 cload=20p
-.include ../cells/lyntap_bias.spice
-.include ../cells/lyntap_core.spice
-.include ../cells/lyntap_iso.spice
 
 * supply, reference and static control
 vdd     vdd   0     {vdd}
@@ -26,6 +23,8 @@ xiso    out   pad   vdd 0 lyntap_iso
 * input level: 0.1 V, 0.3 V or the top of the range
 .param level=2
 vin     src   0     {level == 1 ? 0.1 : level == 2 ? 0.3 : vdd - 0.65}
+
+* the blocks, and the path from the source to inp
 .include input.inc
 
 * held boost

@@ -31,6 +31,7 @@ MANIFEST = OUT / "runs.json"
 DOC = ROOT / "doc" / "datasheet.md"
 PLOTS = ROOT / "doc" / "datasheet"
 CONFIG = "signoff/lyntap.toml"
+CONFIG8 = "signoff/lyntap8.toml"
 EXTRA_CONFIG = "doc/datasheet.toml"
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
 TYPICAL = "typical"
@@ -40,8 +41,13 @@ POLL_SECONDS = 5
 DPI = 100
 PLOT_LIMIT_BYTES = 60_000
 ANALOG_BLOCKS = ("lyntap_mux", "lyntap_bias", "lyntap_core", "lyntap_iso")
+# The blocks of each top cell; the eight-channel tap differs in its mux.
+TAP_BLOCKS = {
+    "lyntap": ANALOG_BLOCKS,
+    "lyntap8": ("lyntap_mux8",) + ANALOG_BLOCKS[1:],
+}
 BUILT = {
-    **{f"build/gds/{block}.gds": ["layout/*.py"] for block in ANALOG_BLOCKS},
+    **{f"build/gds/{block}.gds": ["layout/*.py"] for block in ANALOG_BLOCKS + ("lyntap_mux8",)},
     "build/model/lyntap.osdi": ["model/lyntap.va"],
 }
 PICTURE = "lyntap_blocks.png"
@@ -99,9 +105,11 @@ RUNS = (
     Run("model", CONFIG, ("model",), True, 2, 2),
     Run("fit", CONFIG, ("model_fit",), True, 2, 2),
     Run("corners", CONFIG, ("route", "stability", "wakeup", "boost", "bad_input", "operating", "powerdown", "switch",
-                            "selected", "change"), True, 2, 2),
+                            "selected", "change", "change_deadband", "hold"), True, 2, 2),
+    Run("eight", CONFIG8, ("route", "stability", "wakeup", "bad_input", "leakage", "selected", "change"), True, 2, 2),
     Run("rows", CONFIG, ("quiescent", "leakage", "dc_error", "offset"), False, 2, 2),
     Run("ctrl", CONFIG, ("ctrl_bench", "ctrl_flow"), False, 1, 2),
+    Run("ctrl8", CONFIG8, ("ctrl_bench", "ctrl_flow"), False, 1, 2),
     Run("extra", EXTRA_CONFIG, ("boost_sweep", "tail_op"), True, 2, 2),
 )
 RUN = {run.name: run for run in RUNS}
@@ -287,11 +295,12 @@ def source(folder):
     if not cells.is_file():
         raise DatasheetError(f"{shown(cells)} is missing, so the netlist of the run is unknown")
     text = cells.read_text(errors="replace")
-    extracted = [block for block in ANALOG_BLOCKS if f"{block}, extracted by Magic" in text]
+    blocks = TAP_BLOCKS["lyntap8"] if "lyntap_mux8" in text else ANALOG_BLOCKS
+    extracted = [block for block in blocks if f"{block}, extracted by Magic" in text]
     if not extracted:
         return "schematic"
-    if len(extracted) == len(ANALOG_BLOCKS):
-        return "extracted tap"
+    if len(extracted) == len(blocks):
+        return "extracted eight-channel tap" if blocks != ANALOG_BLOCKS else "extracted tap"
     names = [block.removeprefix("lyntap_") for block in extracted]
     return "extracted " + (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1])
 
@@ -677,8 +686,13 @@ SIGNAL = [
     ("Pad excursion entering power-down", "first 0.2 us, the same cases", "wakeup", "entry_mv", None, "mV", 1, 1),
     ("Pad current in power-down", "larger of the pad at 0.1 V and at VDD - 0.65 V, sunk", "powerdown", "pad_leak_na", None, "nA", 2, 1),
     ("Pad current in power-down", "pad at vdd, sunk", "powerdown", "sunk_vdd_na", None, "nA", 2, 1),
-    ("Current into the selected node", "larger of the node at 0.1 V and at VDD - 0.65 V", "selected", "selected_na", None, "nA", 3, 1),
-    ("Charge into a node at a change of channel", "released and selected node, nodes at one level, 10 kOhm with 1 pF", "change", "charge_fc", None, "fC", 2, 1),
+    ("Current into the selected node", "node at 0.1 V and at VDD - 0.65 V, open nodes at 0 V, in the range and at vdd", "selected", "selected_na", None, "nA", 3, 1),
+    ("Current into the selected node, powered down", "the same cases, the selected channel closed", "selected", "selected_pd_na", None, "nA", 3, 1),
+    ("Charge into the selected node at power-down entry and wake", f"worst of {WAKE_CASES}, node 10 kOhm with 1 pF", "wakeup", "wake_charge_fc", None, "fC", 1, 1),
+    ("Charge into the selected node at the first close after reset", "the same, the bus's own charge to the node's level", "wakeup", "reset_charge_fc", None, "fC", 1, 1),
+    ("Hold time of C_c in power-down", "10 mV of droop, shorter of the two ends of the range, 5 pF", "hold", "hold_us", None, "us", 1, 1),
+    ("Charge into a node at a change of channel", "released and selected node, nodes at one level, 10 kOhm with 1 pF, well junctions added", "change", "charge_fc", None, "fC", 2, 1),
+    ("Charge into a node at a change of channel", "the same, nodes at 0.375 V", "change_deadband", "charge_fc", None, "fC", 2, 1),
     ("Charge into the selected node at a change", "from 0.1 V to VDD - 0.65 V, the bus's own charge", "change", "selected_step_fc", None, "fC", 1, 1),
     ("Lowest bus level in the break", "the same changes", "change", "bus_low_mv", None, "mV", 0, 1),
     ("Pad excursion at a change of channel", "nodes at one level", "change", "pad_kick_mv", None, "mV", 2, 1),
@@ -708,18 +722,53 @@ def step_table(rows, steps):
     return table(["Figure", "Condition", "Least", "Typical", "Greatest", "Unit", "Limit", "Source"], lines)
 
 
-def signal_table(rows):
+def signal_table(rows, entries=None, run="corners"):
     lines = []
-    for label, condition, bench, name, load, unit, decimals, scale in SIGNAL:
-        values = {corner: value * scale for corner, value in over_corners("corners", bench, name, load).items()}
+    for label, condition, bench, name, load, unit, decimals, scale in entries or SIGNAL:
+        values = {corner: value * scale for corner, value in over_corners(run, bench, name, load).items()}
         (low, low_corner), typical, (high, high_corner) = spread(values)
         least, greatest = ends(low, low_corner, high, high_corner, decimals)
         lines.append([label, condition, least, fixed(typical, decimals), greatest, unit, limits_of(rows, f"{bench}.{name}", load),
-                      bench_source("corners", bench, (load,))])
+                      bench_source(run, bench, (load,))])
     return table(["Figure", "Condition", "Least", "Typical", "Greatest", "Unit", "Limit", "Source"], lines)
 
 
-WAKE_EVENTS = (("first", "", "Wake-up after power-up"), ("again", "again_", "Wake-up after 3 us of power-down"))
+EIGHT = [
+    ("Channels routed to the pad within 8 mV", "eight nodes 50 mV apart, 0.1 V to VDD - 0.65 V, 20 pF", "route", "routed_channels", None, "", 0, 1),
+    ("Largest routing error", "the same", "route", "worst_error_mv", None, "mV", 2, 1),
+    *[("Phase margin through the mux, worst of three input levels", f"{RANGE_ENDS}, {picofarads(load)}", "stability", "phase_margin_deg", load, "deg", 1, 1)
+      for load in LOADS],
+    ("Wake-up to 1 mV at the pad", f"from pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
+    ("Pad excursion on waking", "the same, both wakes", "wakeup", "glitch_mv", None, "mV", 1, 1),
+    ("Charge into the selected node at power-down entry and wake", "the same", "wakeup", "wake_charge_fc", None, "fC", 1, 1),
+    ("Current into the selected node", "node at 0.1 V and at VDD - 0.65 V, seven open nodes at 0 V, in the range and at vdd", "selected", "selected_na", None, "nA", 3, 1),
+    ("Current into the selected node, powered down", "the same cases, the selected channel closed", "selected", "selected_pd_na", None, "nA", 3, 1),
+    ("Leakage into a deselected node", "far end of the range", "leakage", "leak_na", None, "nA", 3, 1),
+    ("Leakage into a deselected node at 0 V or at vdd", "each node in turn", "bad_input", "leak_bad_na", None, "nA", 3, 1),
+    ("Charge into a node at a change of channel", "nodes at one level, 10 kOhm with 1 pF, well junctions added", "change", "charge_fc", None, "fC", 2, 1),
+]
+
+
+def eight_section():
+    rows = config_entries("spec", ROOT / CONFIG8)
+    failures = figure("ctrl8", "ctrl_bench", "failures", TYPICAL)
+    unknown = figure("ctrl8", "ctrl_bench", "unknown_outputs", TYPICAL)
+    setup = min(figure("ctrl8", "ctrl_flow", f"setup_slack_{side}_ns", TYPICAL) for side in ("slow", "fast"))
+    hold = min(figure("ctrl8", "ctrl_flow", f"hold_slack_{side}_ns", TYPICAL) for side in ("slow", "fast"))
+    violations = figure("ctrl8", "ctrl_flow", "route_violations", TYPICAL)
+    return f"""\
+The eight-channel tap, top cell lyntap8, holds the same bias, core and isolation resistor as the four-channel tap, with a control and a mux made for eight channels from the same RTL (CHANNELS = 8, a select of three bits) and the same netlist generator and layout script (eight channel slices). It has its own configuration, signoff/lyntap8.toml, which includes the same locked limits, so every row of the specification holds for it as well. Its whole-circuit benches run the four-channel decks with nodes 4 to 7 at the rails, two at vdd and two at 0 V, as a host's unobserved nodes may sit, except the routing bench, which routes all eight nodes in turn, and its stability bench closes the loop through the mux, whose guarded middle nodes couple out back onto the bus.
+
+The table below gives the figures of the eight-channel tap over the four corners.
+
+{signal_table(rows, EIGHT, "eight")}
+
+{run_line("eight")}
+
+The eight-channel control's testbench ran its random cycles on the RTL and the gate netlist with {failures:.0f} failures and {unknown:.0f} unknown outputs after reset, and its flow routed it with {violations:.0f} violations, a worst setup slack of {setup:.2f} ns and a worst hold slack of {hold:.3f} ns at 50 MHz ({run_line("ctrl8")[5:-1]})."""
+
+
+WAKE_EVENTS = (("first", "", "Wake-up after power-up, a long power-down or a long reset"), ("again", "again_", "Wake-up after 3 us of power-down"))
 
 
 def wakeup_section():
@@ -750,20 +799,36 @@ def wakeup_section():
     pad_corner, pad_worst = largest(pad)
     sunk = [[corner, *(fixed(figure("corners", "powerdown", name, corner), 3) for name in ("sunk_low_na", "sunk_high_na", "sunk_vdd_na"))]
             for corner in CORNERS]
+    hold = [[corner, *(fixed(figure("corners", "hold", name, corner), 1) for name in ("hold_low_us", "hold_high_us", "hold_us"))]
+            for corner in CORNERS]
+    hold_corner, hold_least = min(((corner, figure("corners", "hold", "hold_us", corner)) for corner in CORNERS), key=lambda pair: pair[1])
+    charges = [[corner, *(fixed(figure("corners", "wakeup", f"charge_{event}_{level}_{load}_fc", corner), 1)
+                          for event in ("first", "entry", "again") for level, _ in WAKE_LEVELS for load in ("5p", "50p"))]
+               for corner in CORNERS]
+    charge_header = ["Corner"] + [f"{title}, {shown_level}, {picofarads(load)}" for title in ("First close", "Entry", "Wake")
+                                  for _, shown_level in WAKE_LEVELS for load in ("5p", "50p")]
     return f"""\
-The wakeup bench releases reset with pd asserted, then clears pd at 3 us and closes channel 0 one clock edge after pd_ana falls. The running tap is powered down by the clock burst at 11.6 us and woken again by the burst at 14.6 us. The bench runs this sequence six times at each corner, with a node at each end of the input range and each of three pad loads. Each wake-up time runs from its burst until the pad last enters the 1 mV band around its final value, and the excursion is the largest departure of the pad from the span between its level at the burst and its final value. The wakeup row judges the worst wake-up time of both wakes in the six cases. The tables below give every case, {bench_source("corners", "wakeup")}.
+The wakeup bench releases reset with pd asserted, so every channel is open and the bus is parked at vss, then clears pd at 3 us. The first clock edge closes channel 0 and clears pd_ana, so the first wake is also the first close after reset, and since the park holds the bus at vss however long reset lasts, it stands for a wake after a long reset. The running tap is powered down by the clock burst at 11.6 us, with channel 0 left closed, and woken again by the burst at 14.6 us. The bench runs this sequence six times at each corner, with a node at each end of the input range and each of three pad loads. Each wake-up time runs from its burst until the pad last enters the 1 mV band around its final value, and the excursion is the largest departure of the pad from the span between its level at the burst and its final value. The wakeup row judges the worst wake-up time of both wakes in the six cases. The tables below give every case, {bench_source("corners", "wakeup")}.
 
 {tables[0]}
 
 {tables[1]}
 
-Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to {first_worst:.0f} mV at {first_corner}. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking again moves the pad by at most {again_worst:.0f} mV ({again_corner}). A tester must read the pad no earlier than the wake-up time after pd is released.
+Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to {first_worst:.0f} mV at {first_corner}. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most {again_worst:.0f} mV ({again_corner}). A tester must read the pad no earlier than the wake-up time after pd is released.
+
+C_c keeps its charge only as long as the off devices around its plates allow. The hold bench powers the running tap down with 5 pF at the pad and gives the time for the voltage across C_c to move by 10 mV, with the node at each end of the range, extrapolated from the droop of its last 5 us where its 20 us run does not get there. With a node at the top of the range the held voltage is negative, so C_c's top plate follows the pad below vss as the pad decays, until the C_c switch's drain junction conducts. The table below gives the hold time in us, {bench_source("corners", "hold")}. The shortest is {hold_least:.1f} us at {hold_corner}. After a power-down longer than the hold time the tap is in its power-up state, so the first wake's excursion above stands for every long power-down, and the figures of the second wake hold only for power-downs shorter than the hold time.
+
+{table(["Corner", "Node at 0.1 V", "Node at VDD - 0.65 V", "Shorter"], hold)}
+
+Node 0 of the wakeup bench is a host node, 10 kOhm with 1 pF. The table below gives the charge moved into it in fC, positive into the node, over 1.5 us from the first close after reset, from the power-down entry and from the wake after 3 us of power-down, {bench_source("corners", "wakeup")}. The first close charges the bus to the node's level. Entry and wake move only what the buffer's input moves, because the selected channel stays closed in power-down, and the larger of the two is the stated row wake_charge, with 20 fC as its aim.
+
+{table(charge_header, charges)}
 
 Entering power-down, the pad only starts to fall into its 1 MOhm load, because C_c is cut off before out1 is pulled to vss. The table below gives the pad's largest step from its level in the first 0.2 us of power-down, in mV, {bench_source("corners", "wakeup")}. The largest is {entry_worst:.1f} mV at {entry_corner}.
 
 {table(["Corner", "Node", *(picofarads(load) for load in LOADS)], entry)}
 
-In power-down every channel is open and the output stage is off, with a foot switch under its driver. The powerdown bench holds the pad of the powered-down tap at 0.1 V, at VDD - 0.65 V and at vdd. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The row powerdown_pad holds the larger of the first two to {limit_text(row_on(config_entries("spec"), "powerdown.pad_leak_na"))}, and it reaches {pad_worst:.1f} nA at {pad_corner}. At slow_cold the operating point of the powered-down tap converges only through ngspice's transient fallback, because its nodes hang on femtoampere leakage at -40 C, so the figures there are estimates.
+In power-down the selected channel stays closed and the output stage is off, with a foot switch under its driver. The powerdown bench holds the pad of the powered-down tap at 0.1 V, at VDD - 0.65 V and at vdd. The table below gives the current that the tap sinks from the pad in nA, {bench_source("corners", "powerdown")}. The row powerdown_pad holds the larger of the first two to {limit_text(row_on(config_entries("spec"), "powerdown.pad_leak_na"))}, and it reaches {pad_worst:.1f} nA at {pad_corner}. At slow_cold the operating point of the powered-down tap converges only through ngspice's transient fallback, because its nodes hang on femtoampere leakage at -40 C, so the figures there are estimates.
 
 {table(["Corner", "Pad at 0.1 V", "Pad at VDD - 0.65 V", "Pad at vdd"], sunk)}"""
 
@@ -1033,10 +1098,10 @@ def layout_area(block):
 
 
 BLOCK_ROLES = {
-    "lyntap_mux": "channel switches and their inverters",
+    "lyntap_mux": "four T-switch channels, guard and bus park",
     "lyntap_bias": "reference diode, vbp switch and pd_n",
     "lyntap_core": "both op-amp stages, difference generator and compensation",
-    "lyntap_iso": "isolation resistor and secondary clamp",
+    "lyntap_iso": "isolation resistor and secondary clamp in a ring of substrate ties",
 }
 
 
@@ -1069,8 +1134,17 @@ def area_section():
                       f"{goal:g}" if goal else "", "layout"])
     lines.append(["lyntap_ctrl", "control, placed and routed", "", f"{control:.0f}", "", "OpenROAD flow"])
     lines.append(["Tap", "sum of the blocks, without the wiring between them", "", f"{total:.0f}", "", "layout and flow"])
+    width, height = layout_area("lyntap_mux8")
+    control8 = figure("ctrl8", "ctrl_flow", "area_um2", TYPICAL)
+    four_width, four_height = layout_area("lyntap_mux")
+    total8 = total - control - four_width * four_height + width * height + control8
+    goal = block_goal("lyntap_mux8")
+    lines.append(["lyntap_mux8", "eight T-switch channels, guard and bus park", f"{width:.2f} x {height:.2f}", f"{width * height:.0f}",
+                  f"{goal:g}" if goal else "", "layout"])
+    lines.append(["lyntap_ctrl8", "eight-channel control, placed and routed", "", f"{control8:.0f}", "", "OpenROAD flow"])
+    lines.append(["Eight-channel tap", "the same sum with lyntap_mux8 and lyntap_ctrl8", "", f"{total8:.0f}", "", "layout and flow"])
     return f"""\
-Every analog block is drawn by a gdstk script of its own and signed off on its own configuration (drc, lvs and extraction). The table below gives each block's bounding box from the GDS that `make layout` writes, the area goal of its configuration, and the control's area from the kit's OpenROAD flow, counting every instance but fill and tap cells ({cells:.0f} cells, `{RUN["ctrl"].shown}`). The tap's figure adds the blocks and leaves out the wiring between them, since the top level is not drawn.
+Every analog block is drawn by a gdstk script of its own and signed off on its own configuration (drc, lvs and extraction). The table below gives each block's bounding box from the GDS that `make layout` writes, the area goal of its configuration, and the control's area from the kit's OpenROAD flow, counting every instance but fill and tap cells ({cells:.0f} cells, `{RUN["ctrl"].shown}`, and `{RUN["ctrl8"].shown}` for eight channels). Each tap's figure adds its blocks and leaves out the wiring between them, since the top level is not drawn.
 
 {table(["Block", "Contents", "Size (um)", "Area (um2)", "Goal (um2)", "Source"], lines)}
 
@@ -1236,7 +1310,7 @@ def limits_section(verdicts):
     return f"""\
 The input range is 0.1 V to VDD - 0.65 V, for a node behind at most 10 kOhm, with 5 to 50 pF parallel with 1 MOhm at the pad. The figures of this datasheet are simulated inside these conditions only, apart from the cases below.
 
-The pad is protected by the host's primary clamp in its pad cell. Behind R_iso, lyntap_iso holds a secondary clamp for the pair's gate at inn: a dpantenna from out to vdd, and a second dpantenna with its p+ on vss and its well on out, each 1.26 by 27.78 um, the size of one of the kit's own secondary diodes. The kit's dantenna, which its own secondary protection uses on the vss side, stops ngspice transients when its reverse voltage passes 3 n V_T, a level that out crosses inside the input range, so the well diode takes its place (Design failures, section 27). The well-to-substrate junction of the lower diode is a second diode in the same direction, which the extraction does not give. R_iso (rppd, 2 um wide) is the series element: it carries about 0.7 mA for each volt between the pad and out, about 2 mA while a primary clamp holds the pad at 5 V. That current was not checked against the kit's rating of rppd, and the clamping itself is not simulated, because the diode models are for reverse bias only.
+The pad is protected by the host's primary clamp in its pad cell. Behind R_iso, lyntap_iso holds a secondary clamp for the pair's gate at inn: a dpantenna from out to vdd, and a second dpantenna with its p+ on vss and its well on out, each 1.26 by 27.78 um, the size of one of the kit's own secondary diodes. The kit's dantenna, which its own secondary protection uses on the vss side, stops ngspice transients when its reverse voltage passes 3 n V_T, a level that out crosses inside the input range, so the well diode takes its place (Design failures, section 27). The well-to-substrate junction of the lower diode is a second diode in the same direction, which the extraction does not give. R_iso (rppd, 2 um wide) is the series element: it carries about 0.7 mA for each volt between the pad and out. The kit's process specification (section Rppd) rates rppd at 1.2 mA for each um of width for 11 years at 105 C, 2.4 mA for R_iso. At bcs R_iso is 1.39 kOhm at 105 C, so 2.4 mA drops 3.34 V, and the upper clamp diode's ideal junction drops at least 0.79 V at that current (from the saturation currents of the kit's diode model, whose series resistance is fitted for reverse bias only). The pad may therefore stand at most vdd + 4.1 V continuously, 5.2 V at the lowest supply, and a pad held at 5 V by the host's primary clamp drives 2.25 mA, inside the rating. With the chip unpowered the pad may stand at about 4.1 V only, and above 105 C the rating does not apply as stated. The clamping itself is not simulated, because the diode models are for reverse bias only.
 
 A selected node below the range is followed down as far as the output goes. At 0 V the pad sits at {max(pad.values()):.1f} mV or less, and the tail stays at {max(tail.values()):.3f} uA or less over the corners, because the loop stays closed and no boost flows (bad_input bench, schematic). The limiter that caps the boost is held by the boost_ceiling row of section 6, not by this case.
 
@@ -1275,11 +1349,13 @@ def write(manifest):
 
 ## 1. Description
 
-Lyntap connects one of four internal nodes of a sensor-interface chip in IHP SG13G2 to an analog test pad, for production test and field diagnostics. A 4:1 transmission-gate multiplexer selects the node, and a micropower two-stage Miller op-amp in unity gain buffers it. A series rppd resistor isolates the buffer from the pad load of 20 pF parallel with 1 MOhm.
+Lyntap connects one of four internal nodes of a sensor-interface chip in IHP SG13G2 to an analog test pad, for production test and field diagnostics, and its eight-channel variant one of eight. A multiplexer of T-switches selects the node, and a micropower two-stage Miller op-amp in unity gain buffers it. A series rppd resistor isolates the buffer from the pad load of 20 pF parallel with 1 MOhm.
+
+Each channel is a node-side switch and a bus-side switch in series, each a thick-oxide NMOS beside an lv PMOS, with a middle node that a tie holds at a guard while the channel is open. The guard is the buffer output while the tap runs and vss in power-down, so an open channel has almost no voltage across its bus-side switch, and a node at either rail cannot push its leakage into the selected node. The bus-side PMOS's well follows the higher of the bus and the middle node. In power-down the selected channel stays closed, so the bus follows its node, and reset opens every channel and parks the bus at vss.
 
 The first stage of the op-amp carries dynamic biasing of its 1 uA tail. A current-difference generator adds k times the difference of the pair currents to the tail, so the tail grows only while the buffer slews, and the output stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins. Every analog block is drawn and extracted (the mux, the bias block, the op-amp core, and the isolation resistor with its secondary ESD clamp), and the control is simulated as its gate netlist of the kit's standard cells.
 
-This datasheet is generated by `python3 scripts/datasheet.py`, which runs every bench named below afresh and writes sections 5 to 13 and the plots. Each figure names its run and whether it comes from the extracted blocks, a schematic or the behavioural model. The runs were made on commit {head} and took {minutes:.1f} minutes on four cores.
+This datasheet is generated by `python3 scripts/datasheet.py`, which runs every bench named below afresh and writes sections 5 to 14 and the plots. Each figure names its run and whether it comes from the extracted blocks, a schematic or the behavioural model. The runs were made on commit {head} and took {minutes:.1f} minutes on four cores.
 
 ## 2. Pins
 
@@ -1375,7 +1451,11 @@ The table below gives the figures that the specification sets at one corner, or 
 
 {control_section(rows)}
 
-## 13. Limits of use
+## 13. Eight channels
+
+{eight_section()}
+
+## 14. Limits of use
 
 {limits_section(verdicts)}
 """

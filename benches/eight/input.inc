@@ -6,6 +6,9 @@
 * from out back onto the bus. The open nodes sit at the rails.
 
 .include ../../cells/lyntap_mux8.spice
+.include ../../cells/lyntap_bias.spice
+.include ../../cells/lyntap_core.spice
+.include ../../cells/lyntap_iso.spice
 
 vch0    ch0   0     {vdd}
 vopen   open  0     0
