@@ -49,8 +49,9 @@ model: build/model/lyntap.osdi
 # never committed. The kit's PCells need the klayout module, which the Python
 # named by PYTHON_EXE carries.
 
-# The mux's script takes the channel count after the GDS path and also draws
-# lyntap_mux8.
+# The mux's script takes the channel count after the GDS path, so it also
+# draws lyntap_mux8, and given a .inc path it writes the well junctions
+# that the change bench adds.
 
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/lyntap_*.py))
 
@@ -61,6 +62,8 @@ layout:
 		$(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
 	done
 	$(KLAYOUT_PYTHON) layout/lyntap_mux.py build/gds/lyntap_mux8.gds 8
+	$(KLAYOUT_PYTHON) layout/lyntap_mux.py benches/wells.inc 4
+	$(KLAYOUT_PYTHON) layout/lyntap_mux.py benches/eight/wells.inc 8
 
 # The picture shows the drawn blocks side by side in the order of the signal.
 PICTURE_ORDER := lyntap_mux lyntap_bias lyntap_core lyntap_iso
