@@ -26,9 +26,11 @@ vclk2   ck1      0   pulse(0 {vdd} 10u  0.2n 0.2n 9.8n 20n)
 vddctrl vddctrl 0   pwl(0 0 1u {vdd})
 .include control.inc
 
-* rshunt puts 1 TOhm from every node to ground. Without it the route bench
-* at fs, 125 C, 1.08 V stopped with 'timestep too small' on ibias.
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt and cshunt put 1 TOhm and 0.1 fF from every node to ground.
+* Without rshunt the route bench at fs, 125 C, 1.08 V stopped with 'timestep
+* too small' on ibias, and without cshunt the change bench stopped on nodes
+* of the control at clock edges.
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 save i(vdd) i(vddctrl)

@@ -37,8 +37,8 @@ vclk6   ck5      ck6 pulse(0 {vdd} 36.1u 0.2n 0.2n 9.8n 20n 5)
 vclk7   ck6      ck7 pulse(0 {vdd} 42.1u 0.2n 0.2n 9.8n 20n 5)
 vclk8   ck7      0   pulse(0 {vdd} 48.1u 0.2n 0.2n 9.8n 20n 5)
 
-* rshunt puts 1 TOhm from every node to ground, as in the four-channel bench
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt and cshunt as in the four-channel bench
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 save v(pad) v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
