@@ -19,7 +19,7 @@ cnode2  in2   0     1p
 cnode3  in3   0     1p
 
 * The extraction holds no n-well to substrate junction, so each drawn well
-* of the mux gets its junction here, sized from the layout.
+* of the mux gets its junction's capacitance here, sized from the layout.
 .include wells.inc
 
 * node levels
