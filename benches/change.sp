@@ -46,9 +46,11 @@ vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
 
 * rshunt and cshunt put 1 TOhm and 0.1 fF from every node to ground.
 * Without rshunt the route bench at fs, 125 C, 1.08 V stopped with 'timestep
-* too small' on ibias, and without cshunt the change bench stopped on nodes
-* of the control at clock edges.
-.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* too small' on ibias, and without cshunt this bench stopped on nodes of the
+* control at clock edges. With the default trtol of 7 it still stopped on
+* ibias at a select edge with every node at 0.375 V (slow_cold), and a
+* trtol of 1 runs through at a quarter more run time.
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16 trtol=1
 .control
 set num_threads=1
 save v(pad) v(xdut.bus) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3)
