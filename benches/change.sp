@@ -36,20 +36,21 @@ vpd     pd_src   0  pwl(0 0 1u {vdd} 1.6u {vdd} 1.601u 0)
 vsel0   sel0_src 0  pwl(0 0 9u 0 9.01u {vdd} 12u {vdd} 12.01u 0 22u 0 22.01u {vdd})
 vsel1   sel1_src 0  pwl(0 0 12u 0 12.01u {vdd})
 
-* Four bursts in series, five cycles each. The first edge of each later
-* burst opens the old channel, at 9.1, 12.1 and 22.1 us, and the pad has
-* 10 us to settle after the step.
-vclk1   clk_src  ck1 pulse(0 {vdd} 2u     0.2n 0.2n 9.8n 20n 5)
-vclk2   ck1      ck2 pulse(0 {vdd} 9.1u   0.2n 0.2n 9.8n 20n 5)
-vclk3   ck2      ck3 pulse(0 {vdd} 12.1u  0.2n 0.2n 9.8n 20n 5)
-vclk4   ck3      0   pulse(0 {vdd} 22.1u  0.2n 0.2n 9.8n 20n 5)
+* Four bursts in series, five cycles each, with 1 ns edges. The first edge
+* of each later burst opens the old channel, at 9.1, 12.1 and 22.1 us, and
+* the pad has 10 us to settle after the step.
+vclk1   clk_src  ck1 pulse(0 {vdd} 2u     1n   1n   9n   20n 5)
+vclk2   ck1      ck2 pulse(0 {vdd} 9.1u   1n   1n   9n   20n 5)
+vclk3   ck2      ck3 pulse(0 {vdd} 12.1u  1n   1n   9n   20n 5)
+vclk4   ck3      0   pulse(0 {vdd} 22.1u  1n   1n   9n   20n 5)
 
 * rshunt and cshunt put 1 TOhm and 0.1 fF from every node to ground.
 * Without rshunt the route bench at fs, 125 C, 1.08 V stopped with 'timestep
 * too small' on ibias, and without cshunt this bench stopped on nodes of the
-* control at clock edges. With the default trtol of 7 it still stopped on
-* ibias at a select edge with every node at 0.375 V (slow_cold), and a
-* trtol of 1 runs through at a quarter more run time.
+* control at clock edges. It still stopped on ibias and on the clamp diodes
+* at select and clock edges at slow_cold, until the clock's edges were
+* slowed from 0.2 to 1 ns and trtol cut from 7 to 1, at a quarter more run
+* time.
 .options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16 trtol=1
 .control
 set num_threads=1
