@@ -349,3 +349,9 @@ The extracted core takes its inner net names from the schematic through LVS. A s
 After a power-down longer than the hold time C_c holds about 0 V, out1 is at vss and out at 0 V. At the wake the load turns on as vbp falls while the driver is off, and the first stage cannot hold out1 down, so out1 rides up with out through the empty C_c and the driver takes the pad only when out1 reaches V_GS6. Any charge put on C_c while the driver is off leaves through out, which rises by C_c/(C_c + C_L) of out1's level first, 0.57 of it with 5 pF, so a lift of out1 alone cannot bring the smallest load to the 50 mV aim. Only a sink on out would, and it would pull the pad down at a wake after a short power-down.
 
 Attempt: four devices in lyntap_output. A follower (lv NMOS 1/0.13 um from vdd) lifts out1 while a node start is high, a replica of a driver finger at an eighth of its current density (lv NMOS 1/0.4 um on out1) pulls start low just below V_GS6, and a weak pull-up (lv PMOS 0.15/20 um, off in power-down) with a power-down clamp sets start. On the schematics at slow_cold (`signoff sim signoff/lyntap.toml wakeup --corner slow_cold --schematic`) the first wake's excursion to a node at 0.1 V fell from 247.5 to 104.7 mV with 5 pF, from 201.5 to 23.5 mV with 20 pF and from 138.0 to 13.8 mV with 50 pF, the slowest wake-up from 5.07 to 4.22 us, and no wake after a short power-down grew by more than 0.8 mV. Phase margin (65.16 to 65.20 deg at fast_hot, 50 pF), the pad current in power-down and settling were unchanged, and the supply current rose by 0.3 uA. It was not run at the other corners, with mismatch or on the extracted core, and the core's layout does not carry the four devices, so it is not in this release. The first wake's excursion, which stands for every power-down longer than the hold time, stays as stated.
+
+## 41. Change bench stops with the well junctions and the new mux
+
+With the T-switch mux, the eight-channel count and the well junctions, the change bench stopped with 'Timestep too small' in one or two of its twelve runs (four corners, two counts, and the dead-band case), each time at a select or clock edge and on a different node: the clamp diodes at the select edge at 22 us (typical), the park line at the first clock edge at 2 us (fast_hot), nodes of the control, and ibias at 12 us with every node at 0.375 V (slow_cold). Route, settle, wakeup and quiescent ran at every corner for both counts.
+
+Two causes were separated. First, the kit's n-well diode (ddnwpsub) on the extracted well nets stopped the run wherever a well sat near 0.1 V of reverse bias: a bus-side well of a parked bus at fast_hot (the run went through with the bus-side diodes taken out, and with linear capacitors in place of all of them), and a node-side well at 0.1 V at slow_cold. This is the fault of the dantenna model in section 27, in the same model family. The change bench therefore adds each well's junction as a linear capacitor of its zero-bias capacitance (15.4 fF for a node-side well and 15.6 fF for a bus-side well, from the kit's capacitance coefficients and the drawn boxes), the largest value the junction takes, so the charges are on the high side and the wells' leakage stays out of the bench. Second, the remaining stops moved with every small change of the deck. Each of these carried the failing runs through, and none carried all of them alone: 10 ns select edges in place of 1 ns, an abstol of 0.1 pA, a cshunt of 0.1 fF, a trtol of 1, clock edges of 1 ns in place of 0.2 ns, a largest step of 4 ns, and a reltol of 1e-3 (gmin of 10 pS, itl4 of 100 and maxord of 2 did not). The change bench takes 10 ns select edges, 1 ns clock edges, a cshunt of 0.1 fF and a trtol of 1, and the other whole-tap transients take the cshunt. The charges moved by less than 0.1 fC between the variants that ran.
