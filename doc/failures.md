@@ -258,7 +258,7 @@ The bad_input bench drove only node 1 to the rails, so the first switch's lone l
 
 A new change bench (whole tap, each node 10 kOhm with 1 pF, nodes 0 and 1 at 0.1 V and nodes 2 and 3 at the top of the range, channel changed 0 to 1, 1 to 2 and 2 to 3) gave 37.2 fC into the newly selected node and 28.1 fC into the released node at the bottom of the range with the released mux, and the open bus fell to -170 mV in the break (typical, schematic mux, extracted core). The charge is the channel charge of the stack's 6 um2 of lv gate. Without the stack the same changes move at most 2.3 fC at typical, 1.6 fC at slow_cold, 2.3 fC at slow_hot and 4.0 fC at fast_hot (the hot corners with the iso cell's first clamp taken out, section 27), the bus falls by at most 13 mV in the break, and the pad moves by at most 1.1 mV, against 3.1 mV with the stack at typical. The change from 0.1 V to the top moves 33.5 fC into the new node at typical (22.7 fC at slow_cold), which is the bus's own capacitance charged through the step and not the switch's.
 
-The schematic has no n-well to substrate junction, so the charge of each channel's own well is missing from the change bench until the mux is extracted. The well swings from vdd to the node's level as its channel closes and returns that charge into the node. With 10 fF from each well to ground added by hand to the typical run, the newly selected node takes 13.4 fC at 0.1 V and 5.9 fC at the top of the range, against 2.3 and 0.7 fC without it, and the released node is unchanged. With the mux extracted the change bench gave 3.3 fC at typical and 5.0 fC at fast_hot into a node at one level (CI run, Run record, section 11), but signoff's extraction through Magic gives no n-well to substrate junction, so each well net carried only its wiring capacitance of about 2 fF, and those figures are two to three times low (design review, finding 31). The change bench now adds each drawn well's junction on its extracted net (section 34).
+The schematic has no n-well to substrate junction, so the charge of each channel's own well is missing from the change bench until the mux is extracted. The well swings from vdd to the node's level as its channel closes and returns that charge into the node. With 10 fF from each well to ground added by hand to the typical run, the newly selected node takes 13.4 fC at 0.1 V and 5.9 fC at the top of the range, against 2.3 and 0.7 fC without it, and the released node is unchanged. With the mux extracted the change bench gave 3.3 fC at typical and 5.0 fC at fast_hot into a node at one level (CI run, Run record, section 11), but signoff's extraction through Magic gives no n-well to substrate junction, so each well net carried only its wiring capacitance of about 2 fF, and those figures are two to three times low (design review, finding 31). The change bench now adds each drawn well's junction capacitance on its extracted net (section 41).
 
 ## 27. The dantenna clamp stops the whole-tap transients
 
