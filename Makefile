@@ -122,7 +122,7 @@ model-bench: model layout
 
 # The datasheet and its plots from fresh runs at every corner, outside CI.
 datasheet: layout model
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/datasheet.py --cores $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -253,3 +253,65 @@ The released tap was reviewed by reading its netlists, benches and run folders, 
      - powerdown_pad (CI run: 31.3 nA at fast_hot; 52.2 nA with the pad at vdd, stated)
 
 Two departures came with the drawing of the blocks. The secondary clamp's lower diode is a dpantenna with its well on out, not the kit's dantenna, because the dantenna model stops ngspice transients when out passes 3 n V_T of reverse bias, inside the input range (design failures note, section 27). The whole-circuit transients take a largest step of 5 ns instead of 2 ns, which gives the same figures in a fraction of the time, and the model's fit runs as a bench of its own for the model_margin row and its fault (Run record, section 11).
+
+7. Review of the drawn tap and of the eight-channel plan
+---------------------------------------------------------
+
+The tap with every analog block drawn was reviewed as a host chip uses it, with nodes at either rail on the channels it does not observe and power-downs of milliseconds between tests (findings 28 to 31), and the plan of the eight-channel variant was reviewed once more by reading and hand calculation (findings 32 to 36). The table below lists each finding with its case, severity, the fix taken and the test or run that covers it. Figures named "CI run" come from the CI run of `.ci/run` on a clean clone recorded in the Run record, section 12, extracted blocks, for the four-channel tap unless eight channels are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28. Open channels at vdd push their leakage into the selected node
+     - Three open nodes at vdd pushed 2.96 nA out of a selected node at 0.1 V at fast_hot, through the open PMOS into a bus whose only return is the closed switch; seven would push 5.6 nA
+     - Medium
+     - Each channel is a T-switch: a node-side switch of the released kind, a bus-side switch (thick-oxide NMOS 3/0.9 um beside an lv PMOS 1/0.5 um) and a thick-oxide tie that holds the middle node at a guard while the channel is open, the guard being out while the tap runs. An open bus-side switch then has only the buffer's offset across it. Sizes from single devices (design failures note, section 34)
+     - selected_current with the open nodes at 0 V, in the range and at vdd, for four and eight channels (CI run: 0.155 nA, and 0.195 nA with eight channels, at fast_hot); bad_input_leak (0.777 nA), leakage (0.419 nA), mux_resistance with both switches in series (1420 kOhm at slow_cold)
+   * - 29. The bus floats in power-down and kicks the selected node at every wake
+     - Every channel opened in power-down, the bus climbed to 1.0 V within 0.5 ms at fast_hot, and the wake moved 58 to 109 fC into the selected node
+     - High
+     - The control leaves the selected channel closed in power-down, so the bus follows its node, and a change of select in power-down still passes through the break. The wakeup bench prints the charge moved into the selected node at the power-down entry and at the wake
+     - stated row wake_charge, 20 fC as the aim (CI run: 11.4 to 17.2 fC; eight channels 17.3 to 32.4 fC, above the aim at typical and fast_hot, since the charge grows with the count of open channels whose middle nodes the guard moves between vss and out); control bench and reset test for both counts
+   * - 30. C_c loses its charge in a real power-down
+     - At fast_hot the voltage across C_c fell from 74.6 to -10.5 mV in 0.5 ms, and with a node at the top of the range the top plate was pushed below vss as the pad decayed
+     - Medium
+     - The hold bench prints, for each corner, the time for C_c's voltage to move by 10 mV in power-down, from a short run of its droop. The claim that a second wake moves the pad by under 30 mV is limited to power-downs shorter than that time, and the first wake after power-up stands for every longer one (design failures note, section 39)
+     - stated row cc_hold (CI run: 2.9 us at fast_hot, 13.9 us at typical, 20.6 us at slow_hot and 1356 us at slow_cold, the shorter of the two ends of the range)
+   * - 31. The extraction gives no n-well junctions, so the charge per change is low
+     - Each channel's well swings from vdd to the node at every change, and the extracted well net carried 1.8 fF of wiring where the drawn well has about 7 fF of junction
+     - Medium
+     - signoff/pending carries a 'tool:' row naming the omission. The change bench adds each mux well's junction on its extracted net as the kit's zero-bias n-well capacitance, sized by the layout script from each well's area and perimeter (benches/wells.inc, generated), because the kit's n-well diode stops ngspice transients near 0.1 V of reverse bias (design failures note, section 41). Design failures, section 26, was corrected
+     - stated row change_charge (CI run: 18.9 to 26.5 fC between nodes at one level, above the 20 fC aim at typical and fast_hot, the same for eight channels); change_charge_deadband at slow_cold (9.9 fC)
+   * - 32. A bus-side well on the guard forward-biases at every wake and large step
+     - With the bus-side well on out, a wake to a node at 0.67 V or a change from 0.1 V to 0.67 V would forward-bias every bus-side drain by up to 0.67 V at 125 C, 1 to 2 pC out of the host node
+     - High
+     - The bus-side PMOS's well follows the higher of the bus and the middle node through a selector of two lv PMOS, the middle-node branch switched off in power-down (design failures note, section 35), so no p+ region of a bus-side device rises above its well
+     - wakeup bench waking to the top of the range at every corner (CI run: wake charge at most 17.2 fC); change bench from 0.1 V to the top at every corner (the bus's own charge, 27 to 122 fC, and 37 to 192 fC with eight channels; the pad within 1.2 mV at the changes between nodes at one level)
+   * - 33. In power-down the open channels load the selected node
+     - With the bus-side wells at vdd the seven open bus-side drains would push 1.7 to 2.0 nA into a bus at 0.1 V, and floating middle nodes about 10 nA
+     - High
+     - In power-down the guard goes to vss, so the middle nodes of the open channels sit at vss, and the bus-side wells follow the bus. The bus-side PMOS was narrowed to 1/0.5 um and its NMOS lengthened to 0.9 um for their leakage in that state (design failures note, sections 34 to 36)
+     - selected bench in power-down for both counts, printed with 2 nA as the aim (CI run: 0.618 nA, and 1.22 nA with eight channels, at fast_hot; 1.95 nA with the well junctions' leakage added on a copy of the eight-channel deck)
+   * - 34. Reset leaves the bus floating
+     - Reset opened every channel for as long as it lasted, so the bus drifted as in finding 29, and the first close moved about 110 fC
+     - Medium
+     - The control holds park high from reset until the first channel closes, and a thick-oxide NMOS in the mux holds the bus at vss meanwhile. The first close after reset moves the bus's own charge to the node's level, which is stated. Reset released with the clock stopped closes no channel until the next edge
+     - wakeup bench, whose first wake is the first close after reset (CI run: bus at 0.04 mV or less at the end of reset; stated row reset_charge 50 to 119 fC, and 67 to 168 fC with eight channels)
+   * - 35. C_c cannot be held over a long power-down
+     - No kit device can isolate C_c's out plate, and the off devices around both plates drain it within the hold time
+     - Medium
+     - After a power-down longer than the hold time the tap is in its power-up state, so the first wake's excursions are stated as those of a long power-down (249 mV at slow_cold, 5 pF, against the 50 mV aim). One start-up that lifts out1 before the driver takes the pad was designed and simulated on the schematic at slow_cold (247 to 105 mV at 5 pF, 202 to 24 mV at 20 pF), and is not in this release because the core's layout does not carry it (design failures note, section 40)
+     - wakeup bench, first wake (CI run: 248 mV at slow_cold with a node at 0.1 V and 5 pF); hold bench
+   * - 36. Both channel counts and a long power-down do not fit CI
+     - Running every bench again for eight channels would take about 163 CPU-minutes before any new case, and a power-down of 0.5 ms per case 7 to 22 CPU-hours
+     - High
+     - No bench simulates a long power-down. The eight-channel configuration runs the rows of the specification and the own rows that its mux and control change, and leaves out the overshoot at 5 and 50 pF, the boost ceiling, the model's own margin, the pad current in power-down and the switch resistance, which the four-channel tap and the mux's own configuration hold for blocks that do not change with the count. Its stability bench closes the loop through the mux
+     - CI run time and CPU, each bench's time in the Run record, section 12
+
+Lesser points of the same reviews were mended as follows. The drawing helpers moved into one module, layout/draw.py, which every layout script imports. The change bench's bus windows are fixed spans of three clock cycles from each opening edge in place of `when` measures. The clamp in lyntap_iso sits in a ring of substrate ties (433.6 um2). The powerdown bench prints the pad current with the pad at vdd beside the row. The datasheet's limits of use give the largest continuous pad voltage within the kit's rppd rating (vdd + 4.1 V, 5.2 V at the lowest supply), so R_iso was not widened. The margin was checked with the mux in the loop, in the eight-channel configuration's stability bench (64.7 deg at fast_hot, 50 pF). The model fit's fixed standing boost and the switch resistance taken at 0.4 V only were not addressed.

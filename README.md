@@ -1,24 +1,43 @@
 # Lyntap
 
-Lyntap is an analog test-bus tap in IHP SG13G2. It connects one of four internal nodes of a sensor-interface chip to an analog test pad for production test and field diagnostics. A 4:1 transmission-gate multiplexer selects the node, a micropower two-stage Miller op-amp in unity gain buffers it, and a series rppd resistor isolates the buffer from the pad load (20 pF parallel with 1 MOhm, 5 to 50 pF allowed), with a secondary ESD clamp behind it. The op-amp's first stage carries dynamic biasing of the tail current: a current-difference generator adds k times the difference of the pair currents to a 1 uA tail, so the tail grows only while the buffer slews, and the second stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins. The tap runs from 1.08 to 1.32 V and -40 to 125 C, for inputs from 0.1 V to VDD - 0.65 V. It neither loads nor kicks the nodes it observes: no thin-oxide device touches a node, so the selected node draws no gate current, and a change of channel moves a few fC into the host's nodes. In power-down C_c keeps its charge and a foot switch holds the off driver, so the pad barely moves and sinks little current. Every analog block (the mux, the bias, the op-amp core and the isolation resistor with its clamp) is drawn by a gdstk script of its own, clean in the kit's DRC and in LVS, and every whole-circuit bench simulates their extraction. A Verilog-A model of the signal path, fitted to block runs of the extracted tap at each corner, serves system simulation, and the datasheet (doc/datasheet.md) gives the full characteristics.
+Lyntap is an analog test-bus tap in IHP SG13G2. It connects one of four internal nodes of a sensor-interface chip to an analog test pad for production test and field diagnostics, and its eight-channel variant one of eight. A multiplexer of T-switches selects the node, a micropower two-stage Miller op-amp in unity gain buffers it, and a series rppd resistor isolates the buffer from the pad load (20 pF parallel with 1 MOhm, 5 to 50 pF allowed), with a secondary ESD clamp behind it. The op-amp's first stage carries dynamic biasing of the tail current: a current-difference generator adds k times the difference of the pair currents to a 1 uA tail, so the tail grows only while the buffer slews, and the second stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins, with the channel count as its one parameter. The tap runs from 1.08 to 1.32 V and -40 to 125 C, for inputs from 0.1 V to VDD - 0.65 V, while the nodes it does not observe may sit anywhere from 0 V to vdd. It neither loads nor kicks the nodes it observes. No thin-oxide device touches a node, and each open channel holds its middle node at the buffer output, so the open nodes' leakage cannot reach the selected node. In power-down the selected channel stays closed, so the bus follows its node, and reset parks the bus at vss. Every analog block (the mux for four and for eight channels, the bias, the op-amp core and the isolation resistor with its clamp) is drawn by a gdstk script of its own, clean in the kit's DRC and in LVS, and every whole-circuit bench simulates their extraction. A Verilog-A model of the signal path, fitted to block runs of the extracted tap at each corner, serves system simulation, and the datasheet (doc/datasheet.md) gives the full characteristics.
 
 ## 1. Block diagram
 
-The signal path runs from left to right. The unity-gain wire from out to inn is made in the top cell, outside the core.
+The signal path runs from left to right. The unity-gain wire from out to inn and the guard from out to the mux are made in the top cell, outside the core. N is 4 for lyntap and 8 for lyntap8.
 
 ```
- in0 ──┐                  ┌─────────────── lyntap_core ──────────────────┐             lyntap_iso
- in1 ──┤   lyntap_mux     │                                              │         ┌──────────────────────┐
- in2 ──┼── 4 x TG ── bus ─┼─► inp  lyntap_input ── out1 ──► lyntap_output├─ out ─┬─┼─┬─[ R_iso ]──────────┼── pad
- in3 ──┘      ▲           │   inn ◄─────────────────────────────────────┐│       │ │ ├─|>|─ vdd           │
-              │ ch[3:0]   └──────────▲──────────────────────────────────┘┴───────┘ │ └─|<|─ vss           │
- sel[1:0] ─┐  │                      │ vbp, pd_ana, pd_n                           └──────────────────────┘
- pd ───────┼─► lyntap_ctrl ─ pd_ana ─► lyntap_bias ◄── ibias (1 uA drawn out of the pin)
- clk ──────┤
- rst_n ────┘
+ in0 ───┐                       ┌──────────────── lyntap_core ────────────────┐            lyntap_iso
+ in1 ───┤      lyntap_mux       │                                             │        ┌──────────────────────┐
+  ..    ├── N x T-switch ─ bus ─┼─► inp  lyntap_input ── out1 ─► lyntap_output├─ out ─┬┼─┬─[ R_iso ]──────────┼── pad
+ inN-1 ─┘     ▲    ▲    ▲       │   inn ◄────────────────────────────────────┐│       ││ ├─|>|─ vdd           │
+              │    │    │       └──────────▲─────────────────────────────────┘┴───────┤│ └─|<|─ vss           │
+              │    │    │                  │ vbp, pd_ana, pd_n                        │└──────────────────────┘
+              │    │    └── guard ─────────┼──────────────────────────────────────────┘
+              │    │ park                  │
+ sel ───────┐ │    │                       │
+ pd ────────┼─► lyntap_ctrl ── pd_ana ─────► lyntap_bias ◄── ibias (1 uA drawn out of the pin)
+ clk ───────┤   ch[N-1:0]
+ rst_n ─────┘
 ```
 
-## 2. Results
+## 2. Pins
+
+The table below lists the pins of the top cell lyntap in the order of its subcircuit. lyntap8 has in0 to in7 and sel0 to sel2 in the same places.
+
+| Pin | Type | Function |
+|---|---|---|
+| in0 .. in3 | analog input | Internal nodes, one of which is routed to the pad. In use 0.1 V to VDD - 0.65 V behind up to 10 kOhm; an unobserved node may sit anywhere from 0 V to vdd |
+| pad | analog output | Buffered node, through the isolation resistor to the test pad. High impedance in power-down |
+| ibias | bias | Reference of the bias block. An external sink draws 1 uA out of the pin |
+| sel0, sel1 | digital input | Channel select, registered on clk. A change opens every channel for two clock cycles before the new one closes, in power-down too |
+| pd | digital input | Power-down, active high, registered on clk. Turns the buffer off and leaves the selected channel closed, so the bus follows its node |
+| clk | digital input | Control clock, up to 50 MHz, gated inside the control |
+| rst_n | digital input | Asynchronous reset, active low. Opens every channel, turns the buffer off and parks the bus at vss until the first channel closes, at the first or second clock edge after reset |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | |
+
+## 3. Results
 
 The table below gives the figures of the whole circuit at the typical corner (tt, 1.2 V, 27 C) and the worst over the four locked corners (typical, slow_cold, slow_hot and fast_hot). Every figure comes from the CI run of `.ci/run` on a clean clone recorded in the Run record, section 11, in which every bench that instantiates an analog block simulated its extraction by Magic (wiring capacitance only) and the control its gate netlist. The source column says which blocks a bench holds: the extracted tap is the mux, bias, core and isolation resistor, all extracted, and benches that instantiate the two stages on their own simulate the stages' schematics. The model rows come from the model benches in the same run, and the control rows from its testbench and flow there. That run ended in SIGNOFF PASS on the tap and on each drawn block, with every planted fault caught.
 
@@ -73,37 +92,37 @@ The drawn blocks are shown below (`make layout-png`, from the GDS of `make layou
 
 The boost is k = m s/(1 + 2s) with sense fingers of s = 1/8 and a mirror gain of m = 7.5, so k = 0.75 by design and 0.78 as measured against the side currents. The tail doubles at 67 mV of input difference at typical, and the limiter holds it under 4 times its rest value. The output stage's share more than doubles the rising slew rate and removes the 103 mV overshoot that the first circuit showed at 50 pF (Departures from the published micropower op-amp, section 6).
 
-Each channel of the mux is a thick-oxide NMOS beside an lv PMOS in an n-well of its own channel. The well is tied to the node while the channel is closed, so the PMOS has no body effect at the top of the range, and to vdd while it is open, so a node at vdd cannot forward-bias its drain. No thin-oxide NMOS touches a node, so the selected node draws at most 0.58 nA, against 41 nA through the gate oxide of the released mux's lv NMOS stack, and a change of channel moves at most 5 fC into the host's nodes, against 36 to 82 fC (Design failures, sections 24 and 26). A change from a node at 0.1 V to one at the top of the range moves the bus's own charge for the step, 23 to 46 fC, which no switch avoids.
+Each channel of the mux is a T-switch. A node-side switch (thick-oxide NMOS 3/0.45 um beside an lv PMOS 2/2 um in an n-well of its own, tied to the node while the channel is closed and to vdd while it is open) and a bus-side switch (thick-oxide NMOS 3/0.9 um beside an lv PMOS 1/0.5 um) meet at a middle node. While the channel is open a thick-oxide tie holds the middle node at a guard, which is the buffer output while the tap runs, so an open bus-side switch has only the buffer's offset across it and a node at either rail cannot push its leakage into the selected node (Design failures, section 34). The bus-side PMOS's well follows the higher of the bus and the middle node, so no p+ region stands above its well when out slews away from the bus. In power-down the guard goes to vss and the bus-side wells follow the bus. Both switches of a channel in series reach at most 1.42 MOhm at slow_cold, and no thin-oxide NMOS touches a node or the bus. A change between nodes at one level moves up to 26.5 fC into a host node of 1 pF, with each well's junction capacitance added to its extracted net, since signoff's extraction gives none (signoff/pending), against the 20 fC aim. A change from a node at 0.1 V to one at the top of the range moves the bus's own charge for the step, up to 122 fC, and 192 fC with eight channels, which no switch avoids.
 
-A switch in series with C_c opens in power-down, so C_c keeps the charge of the running tap, and a foot switch holds the off driver. Entering power-down moves the pad by at most 22 mV in its first 0.2 us, the start of its fall into the 1 MOhm load, and waking again by at most 29 mV. Two figures are stated above the aims and should be known to an integrator. The first wake after power-up still moves the pad by up to 249 mV at slow_cold with 5 pF, because C_c holds no charge then and the pad climbs towards the driver's V_GS, so a tester must read the pad no earlier than the wake-up time after pd is released. With the pad held at vdd the powered-down tap sinks 52 nA at fast_hot, above the 50 nA that its own row holds inside the input range (Design failures, section 31).
+In power-down the selected channel stays closed, so the bus follows its node and the wake moves only what the buffer's input moves (at most 17.2 fC, and 32.4 fC with eight channels, against the 20 fC aim). Reset opens every channel and parks the bus at vss, so the first close after reset charges the bus to the node's level, up to 119 fC (168 fC with eight channels). A switch in series with C_c opens in power-down, so C_c keeps the charge of the running tap, and a foot switch holds the off driver. C_c holds its charge for 2.9 us at fast_hot and longer at the other corners. Entering power-down moves the pad by at most 22 mV in its first 0.2 us, the start of its fall into the 1 MOhm load, and waking after a power-down shorter than the hold time moves it by at most 28 mV. After a longer power-down, or after power-up or a long reset, the tap wakes with C_c empty, and the pad climbs towards the driver's V_GS first, by up to 248 mV at slow_cold with 5 pF, so a tester must read the pad no earlier than the wake-up time after pd is released. A start-up that lifts out1 before the driver takes the pad brought this to 105 mV on the schematic and is not in this release (Design failures, section 40). With the pad held at vdd the powered-down tap sinks 52 nA at fast_hot, above the 50 nA that its own row holds inside the input range.
 
-The secondary ESD clamp is two dpantenna diodes of 1.26 by 27.78 um behind R_iso, one from out to vdd and one with its p+ on vss and its well on out. The kit's own secondary protection puts a dantenna on the vss side, but the dantenna model stops ngspice transients when its reverse voltage passes 3 n V_T, inside the input range (Design failures, section 27). R_iso carries about 0.7 mA for each volt between the pad and out, about 2 mA while a primary clamp holds the pad at 5 V. Operating points, crossings, held-boost margins and run times are in the Run record.
+The secondary ESD clamp is two dpantenna diodes of 1.26 by 27.78 um behind R_iso, one from out to vdd and one with its p+ on vss and its well on out, in a ring of substrate ties. The kit's own secondary protection puts a dantenna on the vss side, but the dantenna model stops ngspice transients when its reverse voltage passes 3 n V_T, inside the input range (Design failures, section 27). R_iso carries about 0.7 mA for each volt between the pad and out. Within the kit's rating of rppd (1.2 mA for each um of width, 11 years at 105 C) the pad may stand at most 4.1 V above vdd continuously, 5.2 V at the lowest supply. Operating points, crossings, held-boost margins and run times are in the Run record.
 
-## 3. Using it
+## 4. Using it
 
-The project needs the sign-off tool `signoff`, besides ngspice, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3.11 with the packages of requirements.txt, the Python named by PYTHON_EXE with the klayout module (and gdstk, which .ci/run installs there), and the IHP SG13G2 kit under $PDK_ROOT. Each drawn block has a configuration of its own, signoff/lyntap_mux.toml, lyntap_bias.toml, lyntap_core.toml and lyntap_iso.toml, which `signoff run` checks with the kit's DRC decks, LVS, extraction and one row on that block alone (the core's also with its planted layout fault). `signoff run signoff/lyntap.toml` runs every bench of the tap at the four corners of the locked limits, on the extracted blocks, with mismatch samples where a row asks for them, and judges each figure against the specification. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met and every part not built yet.
+The project needs the sign-off tool `signoff`, besides ngspice, Yosys with read_slang, Icarus Verilog, OpenVAF, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3.11 with the packages of requirements.txt, the Python named by PYTHON_EXE with the klayout module (and gdstk, which .ci/run installs there), and the IHP SG13G2 kit under $PDK_ROOT. Each drawn block has a configuration of its own, signoff/lyntap_mux.toml, lyntap_mux8.toml, lyntap_bias.toml, lyntap_core.toml and lyntap_iso.toml, which `signoff run` checks with the kit's DRC decks, LVS, extraction and one row on that block alone (the core's also with its planted layout fault). `signoff run signoff/lyntap.toml` runs every bench of the four-channel tap at the four corners of the locked limits, on the extracted blocks, with mismatch samples where a row asks for them, and judges each figure against the specification. `signoff run signoff/lyntap8.toml` does the same for the eight-channel tap, with the same locked limits, its own eight-channel routing row and its own planted faults. Its decks in benches/eight are its own where the count shows, and links to the four-channel decks elsewhere, whose includes then read the eight-channel tap.inc beside them, which holds nodes 4 to 7 at the rails. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met and every part not built yet.
 
 Two commands set the project to work, and CI runs both on a clean clone:
 
 ```
 make sim     # the whole circuit at typical: routing, step, loop and boost, then their table
-make test    # pytest, then signoff run on each drawn block and on the tap, whole
+make test    # pytest, then signoff run on each drawn block and on both taps, whole
 ```
 
-Other targets write every drawn block's GDS to build/gds (`make layout`) and their picture (`make layout-png`), rebuild the control netlist from its RTL (`make ctrl`), sweep the gm/ID tables and print the first-cut sizes beside those in the cells (`make sizing`), print the operating point of the buffer at both ends of the input range at every corner (`make optable`), run the crossings of the ranges outside CI (`make crossings`, with `CROSSINGS_FLAGS=--schematic` for the schematic), compile the model (`make model`), fit it and compare it with the transistors at one corner (`make model-bench MODEL_CORNER=slow_hot`), run the control's testbench and its flow (`make ctrl-bench`, `make ctrl-flow`), and rebuild the datasheet with its plots from fresh runs (`make datasheet`, outside CI).
+Other targets write every drawn block's GDS to build/gds and the change bench's well junctions (`make layout`) and the blocks' picture (`make layout-png`), rebuild both control netlists from the RTL (`make ctrl`), sweep the gm/ID tables and print the first-cut sizes beside those in the cells (`make sizing`), print the operating point of the buffer at both ends of the input range at every corner (`make optable`), run the crossings of the ranges outside CI (`make crossings`, with `CROSSINGS_FLAGS=--schematic` for the schematic), compile the model (`make model`), fit it and compare it with the transistors at one corner (`make model-bench MODEL_CORNER=slow_hot`), run the control's testbench and its flow (`make ctrl-bench`, `make ctrl-flow`), and rebuild the datasheet with its plots from fresh runs (`make datasheet`, outside CI).
 
-## 4. Files
+## 5. Files
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block, the generated control netlist, and the core and top levels |
-| layout | one gdstk script a drawn block (mux, bias, core with its two stages, isolation resistor), the PCell import and the layout picture's generator |
+| cells | one hand-written SPICE subcircuit a block, the mux netlists of both counts with their generator, the generated control netlists, and the core and top levels of both counts |
+| layout | one gdstk script a drawn block (mux of either count, bias, core with its two stages, isolation resistor), the shared drawing helpers, the PCell import and the layout picture's generator |
 | rtl | the control in SystemVerilog |
 | model | the Verilog-A model of the signal path |
 | flow | OpenROAD flow settings and constraints of the control |
 | scripts | Yosys script, the writer of the control netlist as SPICE of the kit's cells, the model bench, the control's testbench and flow runners, and the datasheet generator |
-| sizing | gm/ID sweep and first-cut sizing |
-| benches | ngspice decks of the sign-off rows, the model's block runs, the control's testbench and the datasheet's extra decks |
+| sizing | gm/ID sweep, first-cut sizing and the single-device runs of the switches |
+| benches | ngspice decks of the sign-off rows, with those of the eight-channel tap in benches/eight, the model's block runs, the control's testbench and the datasheet's extra decks |
 | measure | settling, overshoot, excursions, slew rate, phase margin, DC error and the model's parameters from the benches' waveforms |
 | signoff | sign-off configurations of the tap and of each drawn block, locked limits and the open items |
 | tests | pytest cases, their inputs and the planted faults |
