@@ -132,13 +132,21 @@ pytest:
 CONFIG8       := signoff/lyntap8.toml
 BLOCK_CONFIGS := $(filter-out $(CONFIG) $(CONFIG8) signoff/lyntap.limits.toml,$(wildcard signoff/*.toml))
 
+# The two taps run side by side, each with every core, so that the cores
+# stay busy while the other's longest runs finish; each one's report is
+# printed when both have ended.
 signoff: layout model
 	@for config in $(BLOCK_CONFIGS); do \
 		echo "$(SIGNOFF) run $$config -j $(JOBS)"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG8) -j $(JOBS)
+	@mkdir -p build/logs
+	@echo "$(SIGNOFF) run $(CONFIG) -j $(JOBS) and $(SIGNOFF) run $(CONFIG8) -j $(JOBS), side by side"
+	@$(SIGNOFF) run $(CONFIG) -j $(JOBS) > build/logs/lyntap.log 2>&1 & four=$$!; \
+	$(SIGNOFF) run $(CONFIG8) -j $(JOBS) > build/logs/lyntap8.log 2>&1; eight=$$?; \
+	wait $$four; four=$$?; \
+	cat build/logs/lyntap.log build/logs/lyntap8.log; \
+	test $$four -eq 0 && test $$eight -eq 0
 
 test: pytest signoff
 
