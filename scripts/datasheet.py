@@ -821,7 +821,7 @@ C_c keeps its charge only as long as the off devices around its plates allow. Th
 
 {table(["Corner", "Node at 0.1 V", "Node at VDD - 0.65 V", "Shorter"], hold)}
 
-Node 0 of the wakeup bench is a host node, 10 kOhm with 1 pF. The table below gives the charge moved into it in fC, positive into the node, over 1.5 us from the first close after reset, from the power-down entry and from the wake after 3 us of power-down, {bench_source("corners", "wakeup")}. The first close charges the bus to the node's level. Entry and wake move only what the buffer's input moves, because the selected channel stays closed in power-down, and the larger of the two is the stated row wake_charge, with 20 fC as its aim.
+Node 0 of the wakeup bench is a host node, 10 kOhm with 1 pF. The table below gives the charge moved through it in fC, positive where the node's source supplies it, over 1.5 us from the first close after reset, from the power-down entry and from the wake after 3 us of power-down, {bench_source("corners", "wakeup")}. The first close charges the bus to the node's level. Entry and wake move only what the buffer's input moves, because the selected channel stays closed in power-down, and the larger of the two is the stated row wake_charge, with 20 fC as its aim.
 
 {table(charge_header, charges)}
 
@@ -1218,13 +1218,15 @@ def control_section(rows):
         ["Select changes while a channel is closed", "first", "every channel opens"],
         ["", "second", "the new code is loaded, every channel stays open"],
         ["", "third", "the new channel closes"],
-        ["pd asserted", "first", "every channel opens and pd_ana is set"],
-        ["pd released", "first", "pd_ana is cleared and the select is loaded"],
-        ["", "second", "the selected channel closes"],
-        ["rst_n low", "none, asynchronous", "every channel open (ch = 0000), pd_ana set, code 0"],
+        ["pd asserted", "first", "pd_ana is set, the selected channel stays closed"],
+        ["pd released", "first", "pd_ana is cleared, the selected channel stays closed"],
+        ["rst_n low", "none, asynchronous", "every channel open, pd_ana and park set, code 0"],
+        ["rst_n released, select 0", "first", "channel 0 closes, park is cleared"],
+        ["rst_n released, another select", "first", "the code is loaded"],
+        ["", "second", "the selected channel closes, park is cleared"],
     ])
     return f"""\
-The control registers sel0, sel1 and pd on the rising edge of clk. A clock gate passes an edge to the registers only while the next state differs from the present one, so a static control draws the gate's own clock load only. The code loads only at an edge where the registered enable is already low, and the enable rises only once the code equals the select, so a change of channel never closes two switches at once. The bus is then open for two clock periods, and a node is routed from the third edge on. The table below gives the outputs edge by edge. The buffer's wake-up time after pd_ana clears is given in section 5.
+The control registers the select and pd on the rising edge of clk, with the channel count as the RTL's one parameter (a select of two bits for four channels and three for eight). A clock gate passes an edge to the registers only while the next state differs from the present one, so a static control draws the gate's own clock load only. The code loads only at an edge where the registered enable is already low, and the enable rises only once the code equals the select, so a change of channel never closes two switches at once. The bus is then open for two clock periods, and a node is routed from the third edge on, in power-down too. Power-down leaves the selected channel closed, and only reset opens every channel for longer than a break, with park holding the bus at vss until the first channel closes. The table below gives the outputs edge by edge. The buffer's wake-up time after pd_ana clears is given in section 5.
 
 {timing}
 
