@@ -312,6 +312,6 @@ The tap with every analog block drawn was reviewed as a host chip uses it, with 
      - Running every bench again for eight channels would take about 163 CPU-minutes before any new case, and a power-down of 0.5 ms per case 7 to 22 CPU-hours
      - High
      - No bench simulates a long power-down. The eight-channel configuration runs the rows of the specification and the own rows that its mux and control change, and leaves out the overshoot at 5 and 50 pF, the boost ceiling, the model's own margin, the pad current in power-down and the switch resistance, which the four-channel tap and the mux's own configuration hold for blocks that do not change with the count. Its stability bench closes the loop through the mux
-     - CI run time and CPU, each bench's time in the Run record, section 12
+     - CI run (20 minutes 5 seconds on 8 cores and 139.1 CPU minutes for both counts, make sim and make test), each bench's time in the Run record, section 12
 
 Lesser points of the same reviews were mended as follows. The drawing helpers moved into one module, layout/draw.py, which every layout script imports. The change bench's bus windows are fixed spans of three clock cycles from each opening edge in place of `when` measures. The clamp in lyntap_iso sits in a ring of substrate ties (433.6 um2). The powerdown bench prints the pad current with the pad at vdd beside the row. The datasheet's limits of use give the largest continuous pad voltage within the kit's rppd rating (vdd + 4.1 V, 5.2 V at the lowest supply), so R_iso was not widened. The margin was checked with the mux in the loop, in the eight-channel configuration's stability bench (64.7 deg at fast_hot, 50 pF). The model fit's fixed standing boost and the switch resistance taken at 0.4 V only were not addressed.

@@ -1,6 +1,6 @@
 # Run record
 
-Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the circuit whose output stage shares the boost of the rising side and whose core is drawn, with the first mux and model. Section 10 records the release, with the mux that holds a deselected node at either rail, the model fitted at every load, and the wake-up over the range and the load. Section 11 records the whole tap drawn, with the mux that neither loads nor kicks its nodes, the quiet power-down and every analog block extracted. Each figure names its run and whether it comes from the schematic, the extracted core or the model.
+Sections 1 to 5 record the first circuit, whose core was not drawn. Every figure there comes from its schematic, simulated in ngspice 45 with the kit's models, junction areas and estimated wire loads. Sections 6 to 9 record the circuit whose output stage shares the boost of the rising side and whose core is drawn, with the first mux and model. Section 10 records the release, with the mux that holds a deselected node at either rail, the model fitted at every load, and the wake-up over the range and the load. Section 11 records the whole tap drawn, with the mux that neither loads nor kicks its nodes, the quiet power-down and every analog block extracted. Section 12 records the T-switch mux, the control that keeps the selected channel closed in power-down and parks the bus in reset, and the eight-channel tap signed off beside the four-channel one. Each figure names its run and whether it comes from the schematic, the extracted core or the model.
 
 ## 1. Operating point
 
@@ -461,3 +461,103 @@ The whole `.ci/run` took 15 minutes 3 seconds on 8 cores and 90.2 minutes of CPU
 
 The datasheet was written by `python3 scripts/datasheet.py` from the runs of `make datasheet` on commit 467f8b6 (17.5 minutes on four cores) and a run of the model_fit bench at the four corners on the same tree, which the script did not list yet, added to its manifest before `--replot`.
 
+
+## 12. T-switch mux and eight channels
+
+Every figure in this section comes from the CI run of `.ci/run` on a clean clone of commit 630cf45 with an empty HOME and shared/ beside it, on 8 cores, unless another run is named. That run builds both control netlists, the GDS of every drawn block, the well junctions and the model, runs `make sim` (routing, step, loop and boost at typical), then pytest, `signoff run` on the configuration of each drawn block (lyntap_bias, lyntap_core, lyntap_iso, lyntap_mux and lyntap_mux8) and on signoff/lyntap.toml and signoff/lyntap8.toml side by side. Every bench that instantiates the mux, the bias, the core or the isolation resistor simulated its extraction by Magic (wiring capacitance only), and the control its gate netlist. The same figures came from `signoff run --only faults` on both taps outside CI on commit 630cf45, whose clean runs hold every row.
+
+### 12.1 Drawn blocks
+
+The table below gives each block's figures from its own configuration.
+
+| Block | Area | Wiring | Own row | Value over the corners |
+|---|---|---|---|---|
+| lyntap_mux | 1061.6 um2 | 105.7 fF | mux_resistance, both switches in series, at most 2000 kOhm | 28.2 to 1420 kOhm (slow_cold, 0.375 V) |
+| lyntap_mux8 | 2023.5 um2 | 205.5 fF | mux_resistance, the same | 28.2 to 1420 kOhm (slow_cold, 0.375 V) |
+| lyntap_bias | 104.5 um2 | 6.6 fF | bias_diode, V_SG at 1 uA, at most 680 mV | 328 to 507 mV (slow_cold) |
+| lyntap_core | 8256.9 um2 | 389.0 fF | core_loop_gain, at least 45 dB; core_margin, at least 58 deg | 47.5 to 65.0 dB; 64.8 to 70.7 deg |
+| lyntap_iso | 433.6 um2 | 13.2 fF | iso_resistance, 1.2 to 1.8 kOhm | 1.40 to 1.70 kOhm (slow_hot) |
+
+With the routed control the four-channel tap takes 10597 um2 (740 um2 of control in 50 cells) and the eight-channel tap 11740 um2 (922 um2 in 63 cells). The top level is not drawn, so the wiring between the blocks is not counted.
+
+### 12.2 Selected node and channel change
+
+The selected bench holds channel 0 closed with its node at 0.1 V and at VDD - 0.65 V, the open nodes at 0 V, inside the range and at vdd, for the running and the powered-down tap. The change bench changes channel 0 to 1 (both nodes at 0.1 V), 1 to 2 (0.1 V to the top) and 2 to 3 (both at the top), each node behind 10 kOhm with 1 pF, with each mux well's junction capacitance added on its extracted net. The table below gives, for each corner and count, the current into the selected node running and powered down, the largest charge into a node at a change between nodes at one level, the charge of the step from 0.1 V to the top, the bus's lowest level in the breaks and the pad's excursion at the changes between nodes at one level.
+
+| Corner | Count | Selected, running | Selected, powered down | Charge, one level | Charge, step | Bus lowest | Pad excursion |
+|---|---|---|---|---|---|---|---|
+| typical   | 4 | 0.013 nA | 0.021 nA | 23.3 fC | 69.4 fC | 64.8 mV | 0.83 mV |
+| typical   | 8 | 0.013 nA | 0.021 nA | 23.2 fC | 109.2 fC | 72.3 mV | 0.58 mV |
+| slow_cold | 4 | 0.0018 nA | 0.0010 nA | 18.9 fC | 27.3 fC | 77.9 mV | 0.78 mV |
+| slow_cold | 8 | 0.0021 nA | 0.0009 nA | 18.8 fC | 37.1 fC | 82.6 mV | 0.78 mV |
+| slow_hot  | 4 | 0.015 nA | 0.20 nA | 19.5 fC | 50.4 fC | 71.9 mV | 0.41 mV |
+| slow_hot  | 8 | 0.016 nA | 0.47 nA | 19.5 fC | 82.8 fC | 78.1 mV | 0.28 mV |
+| fast_hot  | 4 | 0.155 nA | 0.62 nA | 26.5 fC | 122.4 fC | 48.9 mV | 1.14 mV |
+| fast_hot  | 8 | 0.195 nA | 1.22 nA | 26.5 fC | 191.8 fC | 59.9 mV | 0.81 mV |
+
+With every node at 0.375 V, where the closed channel is weakest, the change moves 9.9 fC at slow_cold. The step's charge is the bus's own capacitance charged through the step, larger with eight channels for the larger bus. The leakage row gives 0.42 nA at fast_hot and the bad_input bench 0.78 nA into a deselected node at either rail, for both counts.
+
+### 12.3 Wake-up, power-down and hold
+
+The wakeup bench releases reset with the bus parked, wakes the tap with channel 0 closing on the same clock edge, powers it down at 11.6 us with channel 0 left closed and wakes it again at 14.6 us, with the node at each end of the range and 5, 20 and 50 pF. The table below gives, for each corner, the slowest wake-up, the largest excursion of each wake and of the entry, the largest charge into node 0 at the entry or the second wake and at the first close after reset, and C_c's hold time from the hold bench, for the four-channel tap (eight channels in brackets where the figure differs by more than a tenth).
+
+| Corner | Wake-up | First excursion | Second excursion | Entry | Wake charge | Reset charge | Hold time |
+|---|---|---|---|---|---|---|---|
+| typical   | 5.06 us | 158.6 mV | 26.4 mV | 16.4 mV | 15.3 fC (24.5) | 75.8 fC (101.4) | 13.9 us |
+| slow_cold | 5.30 us | 248.3 mV | 26.4 mV | 11.2 mV | 11.4 fC (17.3) | 50.3 fC (66.5) | 1356 us |
+| slow_hot  | 5.44 us | 131.4 mV | 29.0 mV | 10.6 mV | 12.7 fC (19.8) | 57.6 fC (78.8) | 20.6 us |
+| fast_hot  | 5.79 us | 49.7 mV | 21.5 mV | 21.7 mV | 17.2 fC (32.4) | 119.1 fC (168.4) | 2.9 us |
+
+The bus stood within 0.04 mV of vss at the end of reset at every corner. The hold time is the shorter of the two ends of the range, with 5 pF at the pad, extrapolated from the droop of the run's last 5 us at slow_cold and slow_hot. The powerdown bench gives the pad current in power-down as 31.4 nA at fast_hot with the pad in the range and 52.2 nA with it at vdd.
+
+### 12.4 Step, loop, model and supply
+
+The settle bench gives 3.84 us at typical and 5.40 us at slow_hot with 20 pF, 5.72 us at worst (slow_hot, 5 pF), and an overshoot of at most 8.2 mV (typical, 50 pF), and the eight-channel tap 3.84 and 5.39 us. The worst phase margin over the input range is 64.8 deg (fast_hot, 50 pF), and 52.8 deg with the tail held at 4 I_B at typical and 50 pF. The eight-channel stability bench, whose loop runs through the mux with its middle nodes guarded from out, gives 64.7 deg at fast_hot and 50 pF. The model bench at typical gives 3.7, 5.8 and 4.8 % against the transistors at 5, 20 and 50 pF (3.8, 5.9 and 4.6 % on the eight-channel tap), and the fit alone gives the model's own margin at 50 pF of 64.2 to 70.3 deg. The supply current is 10.98 uA at typical for both counts, 0.63 uA of it the control's. The DC error yield is 1.00 at -40 and 125 C for both counts, with a worst error of 2.14 mV over the four-channel tap's 100 runs and 3.12 mV over the eight-channel tap's, and the offset sigma is 0.82 mV.
+
+### 12.5 Planted faults
+
+The table below gives the figure that each fault moved.
+
+| Fault | Configuration | Row | Figure with the fault | Limit |
+|---|---|---|---|---|
+| one_cc_unit | four channels | phase_margin | 52.7 deg at fast_hot, 50 pF | at least 55 deg |
+| one_cc_unit_model | four channels | model_margin | 52.3 deg at fast_hot | at least 55 deg |
+| boost_ratio_doubled | four channels | boost_k | 1.21 to 1.26 | 0.5 to 1 |
+| limiter_on_vss | four channels | boost_ceiling | 7.36 to 19.7 | at most 4 |
+| first_switch (channel 2, layout and schematic) | four channels | bad_input_leak | 101.0 nA at fast_hot | at most 2 nA |
+| model_without_boost | four channels | model_agreement | 33.3 % at typical | at most 15 % |
+| no_break_cycle | four channels | ctrl_bench | 82552 failures | 0 |
+| first_switch8 (channel 5, layout and schematic) | eight channels | bad_input_leak | 101.1 nA at fast_hot | at most 2 nA |
+| no_break_cycle8 | eight channels | ctrl_bench | 95426 failures | 0 |
+| no_substrate_ties | the core's own | drc | LU.b markers | none |
+
+### 12.6 Run times
+
+The whole `.ci/run` took 20 minutes 5 seconds on 8 cores and 139.1 minutes of CPU (137.6 user and 1.5 system, from the shell's `times`), of which `make sim` and `make test` took 1196 s. pytest passed 235 cases in 18 s. The two taps' sign-off runs went side by side, each with -j 8: the four-channel spec check took 917 s of wall time and its faults 103 s, and the eight-channel spec check 1013 s and its faults 18 s. The table below gives each bench's time in the two runs, from the times of the files in its run folders. Every ngspice run uses one thread, but up to sixteen runs shared the 8 cores, so these are wall times of each run, up to about twice its CPU time. Over all runs the wall times add up to 241 minutes against 139 minutes of CPU for the whole of CI, so a bench's CPU time is a little over half its figure here. The model bench runs up to four simulations side by side, so its figure is its wall time.
+
+| Bench | Runs, four | Time, four | Longest, four | Runs, eight | Time, eight | Longest, eight |
+|---|---|---|---|---|---|---|
+| wakeup          |   4 | 2593 s | 669.3 s |   4 | 2786 s | 717.4 s |
+| settle          |  12 | 1171 s | 106.7 s |   4 |  489 s | 125.3 s |
+| change          |   4 |  785 s | 202.1 s |   4 | 1000 s | 290.0 s |
+| route           |   4 |  640 s | 161.6 s |   4 | 1427 s | 361.4 s |
+| quiescent       |   1 |  438 s | 437.9 s |   1 |  559 s | 558.7 s |
+| dc_error        | 100 |  311 s |   3.5 s | 100 |  438 s |   7.0 s |
+| model_fit       |   4 |  182 s |  46.2 s |     |        |         |
+| stability       |  12 |  112 s |  10.6 s |  12 |  230 s |  24.1 s |
+| model           |   1 |  109 s | 109.1 s |   1 |  134 s | 134.4 s |
+| change_deadband |   1 |  100 s | 100.3 s |     |        |         |
+| hold            |   4 |   81 s |  22.6 s |     |        |         |
+| offset          |  50 |   69 s |   2.6 s |  50 |   65 s |   1.9 s |
+| ctrl_flow       |   1 |   54 s |  53.7 s |   1 |   52 s |  51.6 s |
+| switch          |   4 |   51 s |  17.8 s |     |        |         |
+| selected        |   4 |   50 s |  13.4 s |   4 |   72 s |  19.1 s |
+| bad_input       |   4 |   46 s |  12.2 s |   4 |  122 s |  34.1 s |
+| powerdown       |   4 |   18 s |   5.3 s |     |        |         |
+| ctrl_bench      |   1 |    9 s |   8.7 s |   1 |   13 s |  12.7 s |
+| boost           |   4 |    6 s |   1.6 s |   4 |    6 s |   1.6 s |
+| leakage         |   1 |    2 s |   2.4 s |   1 |    3 s |   3.0 s |
+
+`make sim` ran route, settle (three loads), stability (three loads) and boost at typical in 259 s of run time. The eight-channel configuration leaves out the benches whose blocks do not change with the count (model_fit, hold, switch, powerdown and the settle runs at 5 and 50 pF) and runs stability through the mux. Against the drawn tap's CI run (15 minutes and 90.2 CPU minutes for four channels), the whole CI costs 49 CPU minutes more, for the second count, the hold and dead-band benches and the change bench's smaller trtol, and on a 2-core machine it would take roughly 70 minutes.
+
+The datasheet was written by `python3 scripts/datasheet.py --cores 4` from its own runs on commit 630cf45 (25.7 minutes on four cores); its generator's wording of the wake charges and of the control's timing table was changed after those runs and the datasheet written again from them with `--replot`.
