@@ -12,16 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells  # noqa: E402
 from draw import (bar, box, column, hwire, implant, join, place, poly_contact, square,  # noqa: E402
                   stack, strip_to, via1, via2, vwire)
+from draw import METAL1, METAL2, METAL3, VIA1, VIA2  # noqa: E402
 
-ACTIV   = pcells.ACTIV
-PSD     = pcells.PSD
-GATPOLY = pcells.GATPOLY
-CONT    = pcells.CONT
-METAL1  = pcells.METAL1
-VIA1    = pcells.VIA1
-METAL2  = pcells.METAL2
-VIA2    = pcells.VIA2
-METAL3  = pcells.METAL3
 NWELL   = pcells.NWELL
 TEXT    = {METAL1: pcells.METAL1_TEXT, METAL2: pcells.METAL2_TEXT, METAL3: pcells.METAL3_TEXT}
 
