@@ -560,4 +560,6 @@ The whole `.ci/run` took 20 minutes 5 seconds on 8 cores and 139.1 minutes of CP
 
 `make sim` ran route, settle (three loads), stability (three loads) and boost at typical in 259 s of run time. The eight-channel configuration leaves out the benches whose blocks do not change with the count (model_fit, hold, switch, powerdown and the settle runs at 5 and 50 pF) and runs stability through the mux. Against the drawn tap's CI run (15 minutes and 90.2 CPU minutes for four channels), the whole CI costs 49 CPU minutes more, for the second count, the hold and dead-band benches and the change bench's smaller trtol, and on a 2-core machine it would take roughly 70 minutes.
 
+The whole CI was run a second time on a clean clone of commit 483f5b7, after the documents, the datasheet generator's wording and an import of the input stage's layout script (with the same geometry) had changed: rc 0 in 19 minutes 5 seconds on 8 cores and 132.7 minutes of CPU, with the same verdicts and the same value for every row of both taps.
+
 The datasheet was written by `python3 scripts/datasheet.py --cores 4` from its own runs on commit 630cf45 (25.7 minutes on four cores); its generator's wording of the wake charges and of the control's timing table was changed after those runs and the datasheet written again from them with `--replot`.
