@@ -318,7 +318,7 @@ The open bus-side switch in power-down leaks through its p+ drain on the middle 
 
 A plain cross-coupled selector of two lv PMOS 0.15/2 um has, in an open channel in power-down, its middle-node side at vss and its well on the bus, so the PMOS from the middle node, with its gate on the bus, leaked 0.127 nA from a bus at 0.67 V at fast_hot (single devices), 0.9 nA for seven channels against the 2 nA aim. Fix: the middle-node branch is two PMOS 0.5/0.5 um in series, the second gated by pd_ana, so it is off in power-down and on while the tap runs. It is the wider branch (against 0.15/1 um from the bus), so while the tap runs the well's junction current is fed mostly from the guard and not from the bus.
 
-With the plan's bus-side sizes (thick-oxide NMOS 2/0.9 um and PMOS 2/1 um) the powered-down selected node at 0.67 V drew 1.75 nA with seven open channels at fast_hot (mux alone, schematic). With the sizes of section 34 it drew 1.21 nA.
+With the plan's bus-side sizes (thick-oxide NMOS 2/0.9 um and PMOS 2/1 um) the powered-down selected node at 0.67 V drew 1.75 nA with seven open channels at fast_hot (a plain deck of the mux alone outside the benches, schematic). With the sizes of section 34 it drew 1.21 nA.
 
 ## 36. Well junctions in power-down with eight channels
 
@@ -352,6 +352,6 @@ Attempt: four devices in lyntap_output. A follower (lv NMOS 1/0.13 um from vdd) 
 
 ## 41. Change bench stops with the well junctions and the new mux
 
-With the T-switch mux, the eight-channel count and the well junctions, the change bench stopped with 'Timestep too small' in one or two of its twelve runs (four corners, two counts, and the dead-band case), each time at a select or clock edge and on a different node: the clamp diodes at the select edge at 22 us (typical), the park line at the first clock edge at 2 us (fast_hot), nodes of the control, and ibias at 12 us with every node at 0.375 V (slow_cold). Route, settle, wakeup and quiescent ran at every corner for both counts.
+With the T-switch mux, the eight-channel count and the well junctions, the change bench stopped with 'Timestep too small' in one or two of its twelve runs (four corners, two counts, and the dead-band case; `signoff sim` of the change and change_deadband benches on the extracted tap, outside CI), each time at a select or clock edge and on a different node: the clamp diodes at the select edge at 22 us (typical), the park line at the first clock edge at 2 us (fast_hot), nodes of the control, and ibias at 12 us with every node at 0.375 V (slow_cold). Route, settle, wakeup and quiescent ran at every corner for both counts.
 
 Two causes were separated. First, the kit's n-well diode (ddnwpsub) on the extracted well nets stopped the run wherever a well sat near 0.1 V of reverse bias: a bus-side well of a parked bus at fast_hot (the run went through with the bus-side diodes taken out, and with linear capacitors in place of all of them), and a node-side well at 0.1 V at slow_cold. This is the fault of the dantenna model in section 27, in the same model family. The change bench therefore adds each well's junction as a linear capacitor of its zero-bias capacitance (15.4 fF for a node-side well and 15.6 fF for a bus-side well, from the kit's capacitance coefficients and the drawn boxes), the largest value the junction takes, so the charges are on the high side and the wells' leakage stays out of the bench. Second, the remaining stops moved with every small change of the deck. Each of these carried the failing runs through, and none carried all of them alone: 10 ns select edges in place of 1 ns, an abstol of 0.1 pA, a cshunt of 0.1 fF, a trtol of 1, clock edges of 1 ns in place of 0.2 ns, a largest step of 4 ns, and a reltol of 1e-3 (gmin of 10 pS, itl4 of 100 and maxord of 2 did not). The change bench takes 10 ns select edges, 1 ns clock edges, a cshunt of 0.1 fF and a trtol of 1, and the other whole-tap transients take the cshunt. The charges moved by less than 0.1 fC between the variants that ran.
