@@ -681,7 +681,7 @@ SIGNAL = [
     ("Loop gain at DC", "0.3 V in", "stability", "a0_mid_db", "20p", "dB", 1, 1),
     ("Loop gain at DC", "VDD - 0.65 V in", "stability", "a0_high_db", "20p", "dB", 1, 1),
     ("Supply current of bias and core", "0.3 V in, at rest", "stability", "idd_mid_ua", "20p", "uA", 2, 1),
-    ("Wake-up to 1 mV at the pad", f"from pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
+    ("Wake-up to 1 mV at the pad", f"from the clock edge that registers pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
     ("Start-up of vbp to 1 %", "the same", "wakeup", "bias_start_us", None, "us", 2, 1),
     ("Pad excursion on waking", "the same, both wakes", "wakeup", "glitch_mv", None, "mV", 1, 1),
     ("Pad excursion entering power-down", "first 0.2 us, the same cases", "wakeup", "entry_mv", None, "mV", 1, 1),
@@ -739,7 +739,7 @@ EIGHT = [
     ("Largest routing error", "the same", "route", "worst_error_mv", None, "mV", 2, 1),
     *[("Phase margin through the mux, worst of three input levels", f"{RANGE_ENDS}, {picofarads(load)}", "stability", "phase_margin_deg", load, "deg", 1, 1)
       for load in LOADS],
-    ("Wake-up to 1 mV at the pad", f"from pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
+    ("Wake-up to 1 mV at the pad", f"from the clock edge that registers pd released, worst of {WAKE_CASES}", "wakeup", "wake_us", None, "us", 2, 1),
     ("Pad excursion on waking", "the same, both wakes", "wakeup", "glitch_mv", None, "mV", 1, 1),
     ("Charge into the selected node at power-down entry and wake", "the same", "wakeup", "wake_charge_fc", None, "fC", 1, 1),
     ("Current into the selected node", "node at 0.1 V and at VDD - 0.65 V, seven open nodes at 0 V, in the range and at vdd", "selected", "selected_na", None, "nA", 3, 1),
@@ -815,7 +815,7 @@ The wakeup bench releases reset with pd asserted, so every channel is open and t
 
 {tables[1]}
 
-Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to {first_worst:.0f} mV at {first_corner}. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most {again_worst:.0f} mV ({again_corner}). A tester must read the pad no earlier than the wake-up time after pd is released.
+Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to {first_worst:.0f} mV at {first_corner}. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most {again_worst:.0f} mV ({again_corner}) with 1 pF on ibias. With less capacitance on ibias the wake moves the pad further, because the pin then takes less of the charge that the vbp line dumps on it. A tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released.
 
 C_c keeps its charge only as long as the off devices around its plates allow. The hold bench powers the running tap down with 5 pF at the pad and gives the time for the voltage across C_c to move by 10 mV, with the node at each end of the range, extrapolated from the droop of its last 5 us where its 20 us run does not get there. With a node at the top of the range the held voltage is negative, so C_c's top plate follows the pad below vss as the pad decays, until the C_c switch's drain junction conducts. The table below gives the hold time in us, {bench_source("corners", "hold")}. The shortest is {hold_least:.1f} us at {hold_corner}. After a power-down longer than the hold time the tap is in its power-up state, so the first wake's excursion above stands for every long power-down, and the figures of the second wake hold only for power-downs shorter than the hold time.
 
@@ -860,7 +860,7 @@ PIN_ROWS = [
     ("pad", "analog output", "Buffered node, through the isolation resistor to the test pad. High impedance in power-down"),
     ("ibias", "bias", "Reference of the bias block. An external sink draws 1 uA out of the pin"),
     ("sel0 .. sel(log2 N - 1)", "digital input", "Channel select, registered on clk. A change opens every channel for two clock cycles before the new one closes"),
-    ("pd", "digital input", "Power-down, registered on clk. High turns the buffer off and leaves the selected channel closed, so the bus follows its node"),
+    ("pd", "digital input", "Power-down, registered on clk. High turns the buffer off and leaves the selected channel closed, so the bus follows its node. From the pin, the wake-up time is longer by up to one clock period, so with a slow clock it exceeds the specification's 30 us"),
     ("clk", "digital input", "Control clock, up to 50 MHz"),
     ("rst_n", "digital input", "Asynchronous reset, active low. Opens every channel, parks the bus at vss until the first channel closes, and turns the buffer off"),
     ("vdd", "supply", "1.08 to 1.32 V"),
@@ -1395,7 +1395,7 @@ The figures of this datasheet are simulated at the four locked corners below.
 
 The extracted tap is every analog block as extracted from its layout (wiring capacitance), with the control as its gate netlist. A source that names some blocks as extracted had the others on their schematics, and schematic figures come from benches that instantiate the two stages on their own.
 
-The tables of sections 5.1 and 5.2 give the least, typical and greatest value of each figure over the four corners, with the corner of each end. The input is driven through 10 kOhm, and the pad carries its load parallel with 1 MOhm.
+The tables of sections 5.1 and 5.2 give the least, typical and greatest value of each figure over the four corners, with the corner of each end. The input is driven through 10 kOhm, the pad carries its load parallel with 1 MOhm, and ibias carries 1 pF, the host's mirror drain and wire.
 
 ### 5.1 Step response
 

@@ -1,6 +1,6 @@
 # Lyntap
 
-Lyntap is an analog test-bus tap in IHP SG13G2. It connects one of four internal nodes of a sensor-interface chip to an analog test pad for production test and field diagnostics, and its eight-channel variant one of eight. A multiplexer of T-switches selects the node, a micropower two-stage Miller op-amp in unity gain buffers it, and a series rppd resistor isolates the buffer from the pad load (20 pF parallel with 1 MOhm, 5 to 50 pF allowed), with a secondary ESD clamp behind it. The op-amp's first stage carries dynamic biasing of the tail current: a current-difference generator adds k times the difference of the pair currents to a 1 uA tail, so the tail grows only while the buffer slews, and the second stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins, with the channel count as its one parameter. The tap runs from 1.08 to 1.32 V and -40 to 125 C, for inputs from 0.1 V to VDD - 0.65 V, while the nodes it does not observe may sit anywhere from 0 V to vdd. It neither loads nor kicks the nodes it observes. No thin-oxide device touches a node, and each open channel holds its middle node at the buffer output, so the open nodes' leakage cannot reach the selected node. In power-down the selected channel stays closed, so the bus follows its node, and reset parks the bus at vss. Every analog block (the mux for four and for eight channels, the bias, the op-amp core and the isolation resistor with its clamp) is drawn by a gdstk script of its own, clean in the kit's DRC and in LVS, and every whole-circuit bench simulates their extraction. A Verilog-A model of the signal path, fitted to block runs of the extracted tap at each corner, serves system simulation, and the datasheet (doc/datasheet.md) gives the full characteristics.
+Lyntap is an analog test-bus tap in IHP SG13G2. It connects one of four internal nodes of a sensor-interface chip to an analog test pad for production test and field diagnostics, and its eight-channel variant one of eight. A multiplexer of T-switches selects the node, a micropower two-stage Miller op-amp in unity gain buffers it, and a series rppd resistor isolates the buffer from the pad load (20 pF parallel with 1 MOhm, 5 to 50 pF allowed), with a secondary ESD clamp behind it. The op-amp's first stage carries dynamic biasing of the tail current: a current-difference generator adds k times the difference of the pair currents to a 1 uA tail, so the tail grows only while the buffer slews, and the second stage's pull-up shares that boost on a rising step. A small clock-gated control registers the select and power-down pins, with the channel count as its one parameter. The tap runs from 1.08 to 1.32 V and -40 to 125 C, for inputs from 0.1 V to VDD - 0.65 V, while the nodes it does not observe may sit anywhere from 0 V to vdd. It neither loads nor kicks the nodes it observes. No thin-oxide NMOS touches a node, and each open channel holds its middle node at the buffer output, so the open nodes' leakage cannot reach the selected node. In power-down the selected channel stays closed, so the bus follows its node, and reset parks the bus at vss. Every analog block (the mux for four and for eight channels, the bias, the op-amp core and the isolation resistor with its clamp) is drawn by a gdstk script of its own, clean in the kit's DRC and in LVS, and every whole-circuit bench simulates their extraction. A Verilog-A model of the signal path, fitted to block runs of the extracted tap at each corner, serves system simulation, and the datasheet (doc/datasheet.md) gives the full characteristics.
 
 ## 1. Block diagram
 
@@ -31,7 +31,7 @@ The table below lists the pins of the top cell lyntap in the order of its subcir
 | pad | analog output | Buffered node, through the isolation resistor to the test pad. High impedance in power-down |
 | ibias | bias | Reference of the bias block. An external sink draws 1 uA out of the pin |
 | sel0, sel1 | digital input | Channel select, registered on clk. A change opens every channel for two clock cycles before the new one closes, in power-down too |
-| pd | digital input | Power-down, active high, registered on clk. Turns the buffer off and leaves the selected channel closed, so the bus follows its node |
+| pd | digital input | Power-down, active high, registered on clk. Turns the buffer off and leaves the selected channel closed, so the bus follows its node. From the pin, the wake-up time is longer by up to one clock period, so with a slow clock it exceeds the specification's 30 us |
 | clk | digital input | Control clock, up to 50 MHz, gated inside the control |
 | rst_n | digital input | Asynchronous reset, active low. Opens every channel, turns the buffer off and parks the bus at vss until the first channel closes, at the first or second clock edge after reset |
 | vdd | supply | 1.08 to 1.32 V |
@@ -49,9 +49,9 @@ The table below gives the figures of the four-channel tap at the typical corner 
 | Settling of the step, 5 and 50 pF | | extracted tap | 4.02 and 3.96 us | 5.72 us (slow_hot, 5 pF) | - |
 | Overshoot of the step, 5 to 50 pF | 30 mV | extracted tap | 8.2 mV (50 pF) | 8.2 mV (typical, 50 pF) | 0.22 mV (20 pF) |
 | Phase margin, 5 to 50 pF, 0.1 V to VDD - 0.65 V | 55 deg | extracted core, bias and iso (and mux8) | 66.1 deg (50 pF) | 64.8 deg (fast_hot, 50 pF) | 64.7 deg (fast_hot, 50 pF), through the mux |
-| Wake-up to 1 mV, nodes at 0.1 V and VDD - 0.65 V, 5 to 50 pF, after reset and after 3 us of power-down | 30 us | extracted tap | 5.06 us | 5.79 us (fast_hot, top node, 50 pF) | 5.80 us (fast_hot) |
+| Wake-up to 1 mV from the clock edge that registers pd released, nodes at 0.1 V and VDD - 0.65 V, 5 to 50 pF, after reset and after 3 us of power-down | 30 us | extracted tap | 5.06 us | 5.79 us (fast_hot, top node, 50 pF) | 5.80 us (fast_hot) |
 | Pad excursion on the first wake, after power-up, reset or a power-down longer than C_c's hold time | aim 50 mV | extracted tap | 159 mV | 248 mV (slow_cold, 0.1 V node, 5 pF) | 248 mV (slow_cold) |
-| Pad excursion on waking after 3 us of power-down | aim 50 mV | extracted tap | 26.4 mV | 29.0 mV (slow_hot, 0.1 V node, 20 pF) | - |
+| Pad excursion on waking after 3 us of power-down, with 1 pF on ibias | aim 50 mV | extracted tap | 26.4 mV | 29.0 mV (slow_hot, 0.1 V node, 20 pF) | - |
 | Pad excursion entering power-down, first 0.2 us | | extracted tap | 16.4 mV | 21.7 mV (fast_hot) | 21.7 mV (fast_hot) |
 | Hold time of C_c in power-down, 10 mV of droop, 5 pF | stated | extracted core, bias and iso | 13.9 us | 2.9 us (fast_hot) | - |
 | Enabled supply current, clk at 50 MHz | 16 uA | extracted tap | 10.98 uA | typical only | 10.98 uA (typical only) |
@@ -100,7 +100,7 @@ The boost is k = m s/(1 + 2s) with sense fingers of s = 1/8 and a mirror gain of
 
 Each channel of the mux is a T-switch. A node-side switch (thick-oxide NMOS 3/0.45 um beside an lv PMOS 2/2 um in an n-well of its own, tied to the node while the channel is closed and to vdd while it is open) and a bus-side switch (thick-oxide NMOS 3/0.9 um beside an lv PMOS 1/0.5 um) meet at a middle node. While the channel is open a thick-oxide tie holds the middle node at a guard, which is the buffer output while the tap runs, so an open bus-side switch has only the buffer's offset across it and a node at either rail cannot push its leakage into the selected node (Design failures, section 34). The bus-side PMOS's well follows the higher of the bus and the middle node, so no p+ region stands above its well when out slews away from the bus. In power-down the guard goes to vss and the bus-side wells follow the bus. Both switches of a channel in series reach at most 1.42 MOhm at slow_cold, and no thin-oxide NMOS touches a node or the bus. A change between nodes at one level moves up to 26.5 fC into a host node of 1 pF, with each well's junction capacitance added to its extracted net, since signoff's extraction gives none (signoff/pending), against the 20 fC aim. A change from a node at 0.1 V to one at the top of the range moves the bus's own charge for the step, up to 122 fC, and 192 fC with eight channels, which no switch avoids.
 
-In power-down the selected channel stays closed, so the bus follows its node and the wake moves only what the buffer's input moves (at most 17.2 fC, and 32.4 fC with eight channels, against the 20 fC aim). Reset opens every channel and parks the bus at vss, so the first close after reset charges the bus to the node's level, up to 119 fC (168 fC with eight channels). A switch in series with C_c opens in power-down, so C_c keeps the charge of the running tap, and a foot switch holds the off driver. C_c holds its charge for 2.9 us at fast_hot and longer at the other corners. Entering power-down moves the pad by at most 22 mV in its first 0.2 us, the start of its fall into the 1 MOhm load, and waking after the bench's 3 us of power-down moves it by at most 29 mV, a figure that holds only for power-downs shorter than the hold time. After a longer power-down, or after power-up or a long reset, the tap wakes with C_c empty, and the pad climbs towards the driver's V_GS first, by up to 248 mV at slow_cold with 5 pF, so a tester must read the pad no earlier than the wake-up time after pd is released. A start-up that lifts out1 before the driver takes the pad brought this to 105 mV on the schematic and is not in this release (Design failures, section 40). With the pad held at vdd the powered-down tap sinks 52 nA at fast_hot, above the 50 nA that its own row holds inside the input range.
+In power-down the selected channel stays closed, so the bus follows its node and the wake moves only what the buffer's input moves (at most 17.2 fC, and 32.4 fC with eight channels, against the 20 fC aim). Reset opens every channel and parks the bus at vss, so the first close after reset charges the bus to the node's level, up to 119 fC (168 fC with eight channels). A switch in series with C_c opens in power-down, so C_c keeps the charge of the running tap, and a foot switch holds the off driver. C_c holds its charge for 2.9 us at fast_hot and longer at the other corners. Entering power-down moves the pad by at most 22 mV in its first 0.2 us, the start of its fall into the 1 MOhm load, and waking after the bench's 3 us of power-down moves it by at most 29 mV with 1 pF on ibias, a figure that holds only for power-downs shorter than the hold time. With less capacitance on ibias the wake moves the pad further, because the pin then takes less of the charge that the vbp line dumps on it. After a longer power-down, or after power-up or a long reset, the tap wakes with C_c empty, and the pad climbs towards the driver's V_GS first, by up to 248 mV at slow_cold with 5 pF, so a tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released. A start-up that lifts out1 before the driver takes the pad brought this to 105 mV on the schematic and is not in this release (Design failures, section 40). With the pad held at vdd the powered-down tap sinks 52 nA at fast_hot, above the 50 nA that its own row holds inside the input range.
 
 The secondary ESD clamp is two dpantenna diodes of 1.26 by 27.78 um behind R_iso, one from out to vdd and one with its p+ on vss and its well on out, in a ring of substrate ties. The kit's own secondary protection puts a dantenna on the vss side, but the dantenna model stops ngspice transients when its reverse voltage passes 3 n V_T, inside the input range (Design failures, section 27). R_iso carries about 0.7 mA for each volt between the pad and out. Within the kit's rating of rppd (1.2 mA for each um of width, 11 years at 105 C) the pad may stand at most 4.1 V above vdd continuously, 5.2 V at the lowest supply. Operating points, crossings, held-boost margins and run times are in the Run record.
 

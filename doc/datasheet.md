@@ -20,7 +20,7 @@ The table below lists the pins of the top cell lyntap in the order of its subcir
 | pad | analog output | Buffered node, through the isolation resistor to the test pad. High impedance in power-down |
 | ibias | bias | Reference of the bias block. An external sink draws 1 uA out of the pin |
 | sel0 .. sel(log2 N - 1) | digital input | Channel select, registered on clk. A change opens every channel for two clock cycles before the new one closes |
-| pd | digital input | Power-down, registered on clk. High turns the buffer off and leaves the selected channel closed, so the bus follows its node |
+| pd | digital input | Power-down, registered on clk. High turns the buffer off and leaves the selected channel closed, so the bus follows its node. From the pin, the wake-up time is longer by up to one clock period, so with a slow clock it exceeds the specification's 30 us |
 | clk | digital input | Control clock, up to 50 MHz |
 | rst_n | digital input | Asynchronous reset, active low. Opens every channel, parks the bus at vss until the first channel closes, and turns the buffer off |
 | vdd | supply | 1.08 to 1.32 V |
@@ -72,7 +72,7 @@ The figures of this datasheet are simulated at the four locked corners below.
 
 The extracted tap is every analog block as extracted from its layout (wiring capacitance), with the control as its gate netlist. A source that names some blocks as extracted had the others on their schematics, and schematic figures come from benches that instantiate the two stages on their own.
 
-The tables of sections 5.1 and 5.2 give the least, typical and greatest value of each figure over the four corners, with the corner of each end. The input is driven through 10 kOhm, and the pad carries its load parallel with 1 MOhm.
+The tables of sections 5.1 and 5.2 give the least, typical and greatest value of each figure over the four corners, with the corner of each end. The input is driven through 10 kOhm, the pad carries its load parallel with 1 MOhm, and ibias carries 1 pF, the host's mirror drain and wire.
 
 ### 5.1 Step response
 
@@ -110,7 +110,7 @@ The table below gives the figures of the loop, of the wake-up from power-down, o
 | Loop gain at DC | 0.3 V in | 47.5 (fast_hot) | 62.3 | 65.0 (slow_cold) | dB |  | extracted bias, core and iso |
 | Loop gain at DC | VDD - 0.65 V in | 46.4 (fast_hot) | 64.9 | 66.6 (slow_cold) | dB |  | extracted bias, core and iso |
 | Supply current of bias and core | 0.3 V in, at rest | 10.28 (slow_cold) | 10.35 | 10.42 (fast_hot) | uA |  | extracted bias, core and iso |
-| Wake-up to 1 mV at the pad | from pd released, worst of 0.1 V and VDD - 0.65 V, 5 to 50 pF | 5.06 (typical) | 5.06 | 5.79 (fast_hot) | us | at most 30 us | extracted tap |
+| Wake-up to 1 mV at the pad | from the clock edge that registers pd released, worst of 0.1 V and VDD - 0.65 V, 5 to 50 pF | 5.06 (typical) | 5.06 | 5.79 (fast_hot) | us | at most 30 us | extracted tap |
 | Start-up of vbp to 1 % | the same | 0.76 (fast_hot) | 0.78 | 0.97 (slow_cold) | us |  | extracted tap |
 | Pad excursion on waking | the same, both wakes | 49.7 (fast_hot) | 158.6 | 248.3 (slow_cold) | mV |  | extracted tap |
 | Pad excursion entering power-down | first 0.2 us, the same cases | 10.6 (slow_hot) | 16.4 | 21.7 (fast_hot) | mV |  | extracted tap |
@@ -181,7 +181,7 @@ Wake-up after 3 us of power-down:
 | fast_hot | 0.1 V | 1.73 | 13.6 | 1.91 | 21.5 | 2.50 | 16.8 |
 | fast_hot | VDD - 0.65 V | 3.33 | 2.4 | 2.90 | 16.5 | 3.69 | 12.5 |
 
-Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to 248 mV at slow_cold. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most 29 mV (slow_hot). A tester must read the pad no earlier than the wake-up time after pd is released.
+Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to 248 mV at slow_cold. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most 29 mV (slow_hot) with 1 pF on ibias. With less capacitance on ibias the wake moves the pad further, because the pin then takes less of the charge that the vbp line dumps on it. A tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released.
 
 C_c keeps its charge only as long as the off devices around its plates allow. The hold bench powers the running tap down with 5 pF at the pad and gives the time for the voltage across C_c to move by 10 mV, with the node at each end of the range, extrapolated from the droop of its last 5 us where its 20 us run does not get there. With a node at the top of the range the held voltage is negative, so C_c's top plate follows the pad below vss as the pad decays, until the C_c switch's drain junction conducts. The table below gives the hold time in us, extracted bias, core and iso. The shortest is 2.9 us at fast_hot. After a power-down longer than the hold time the tap is in its power-up state, so the first wake's excursion above stands for every long power-down, and the figures of the second wake hold only for power-downs shorter than the hold time.
 
@@ -452,7 +452,7 @@ The table below gives the figures of the eight-channel tap over the four corners
 | Phase margin through the mux, worst of three input levels | 0.1 V, 0.3 V and VDD - 0.65 V in, 5 pF | 82.6 (fast_hot) | 84.0 | 86.4 (slow_cold) | deg | at least 55 deg | extracted eight-channel tap |
 | Phase margin through the mux, worst of three input levels | 0.1 V, 0.3 V and VDD - 0.65 V in, 20 pF | 75.2 (fast_hot) | 76.6 | 79.4 (slow_cold) | deg | at least 55 deg | extracted eight-channel tap |
 | Phase margin through the mux, worst of three input levels | 0.1 V, 0.3 V and VDD - 0.65 V in, 50 pF | 64.7 (fast_hot) | 65.9 | 69.3 (slow_cold) | deg | at least 55 deg | extracted eight-channel tap |
-| Wake-up to 1 mV at the pad | from pd released, worst of 0.1 V and VDD - 0.65 V, 5 to 50 pF | 5.06 (typical) | 5.06 | 5.80 (fast_hot) | us | at most 30 us | extracted eight-channel tap |
+| Wake-up to 1 mV at the pad | from the clock edge that registers pd released, worst of 0.1 V and VDD - 0.65 V, 5 to 50 pF | 5.06 (typical) | 5.06 | 5.80 (fast_hot) | us | at most 30 us | extracted eight-channel tap |
 | Pad excursion on waking | the same, both wakes | 49.7 (fast_hot) | 158.8 | 248.4 (slow_cold) | mV |  | extracted eight-channel tap |
 | Charge into the selected node at power-down entry and wake | the same | 17.3 (slow_cold) | 24.5 | 32.4 (fast_hot) | fC | stated (stretch) | extracted eight-channel tap |
 | Current into the selected node | node at 0.1 V and at VDD - 0.65 V, seven open nodes at 0 V, in the range and at vdd | 0.002 (slow_cold) | 0.013 | 0.195 (fast_hot) | nA | at most 2 nA | extracted eight-channel tap |
