@@ -100,7 +100,7 @@ The boost is k = m s/(1 + 2s) with sense fingers of s = 1/8 and a mirror gain of
 
 Each channel of the mux is a T-switch. A node-side switch (thick-oxide NMOS 3/0.45 um beside an lv PMOS 2/2 um in an n-well of its own, tied to the node while the channel is closed and to vdd while it is open) and a bus-side switch (thick-oxide NMOS 3/0.9 um beside an lv PMOS 1/0.5 um) meet at a middle node. While the channel is open a thick-oxide tie holds the middle node at a guard, which is the buffer output while the tap runs, so an open bus-side switch has only the buffer's offset across it and a node at either rail cannot push its leakage into the selected node (Design failures, section 34). The bus-side PMOS's well follows the higher of the bus and the middle node, so no p+ region stands above its well when out slews away from the bus. In power-down the guard goes to vss and the bus-side wells follow the bus. Both switches of a channel in series reach at most 1.42 MOhm at slow_cold, and no thin-oxide NMOS touches a node or the bus. A change between nodes at one level moves up to 26.5 fC into a host node of 1 pF, with each well's junction capacitance added to its extracted net, since signoff's extraction gives none (signoff/pending), against the 20 fC aim. A change from a node at 0.1 V to one at the top of the range moves the bus's own charge for the step, up to 122 fC, and 192 fC with eight channels, which no switch avoids.
 
-In power-down the selected channel stays closed, so the bus follows its node and the wake moves only what the buffer's input moves (at most 17.2 fC, and 32.4 fC with eight channels, against the 20 fC aim). Reset opens every channel and parks the bus at vss, so the first close after reset charges the bus to the node's level, up to 119 fC (168 fC with eight channels). A switch in series with C_c opens in power-down, so C_c keeps the charge of the running tap, and a foot switch holds the off driver. C_c holds its charge for 2.9 us at fast_hot and longer at the other corners. Entering power-down moves the pad by at most 22 mV in its first 0.2 us, the start of its fall into the 1 MOhm load, and waking after the bench's 3 us of power-down moves it by at most 29 mV with 1 pF on ibias, a figure that holds only for power-downs shorter than the hold time. With less capacitance on ibias the wake moves the pad further, because the pin then takes less of the charge that the vbp line dumps on it. After a longer power-down, or after power-up or a long reset, the tap wakes with C_c empty, and the pad climbs towards the driver's V_GS first, by up to 248 mV at slow_cold with 5 pF, so a tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released. A start-up that lifts out1 before the driver takes the pad brought this to 105 mV on the schematic and is not in this release (Design failures, section 40). With the pad held at vdd the powered-down tap sinks 52 nA at fast_hot, above the 50 nA that its own row holds inside the input range.
+In power-down the selected channel stays closed, so the bus follows its node and the wake moves only what the buffer's input moves (at most 17.2 fC, and 32.4 fC with eight channels, against the 20 fC aim). Reset opens every channel and parks the bus at vss, so the first close after reset charges the bus to the node's level, up to 119 fC (168 fC with eight channels). A switch in series with C_c opens in power-down, so C_c keeps the charge of the running tap, and a foot switch holds the off driver. C_c holds its charge for 2.9 us at fast_hot and longer at the other corners. Entering power-down moves the pad by at most 22 mV in its first 0.2 us, the start of its fall into the 1 MOhm load, and waking after the bench's 3 us of power-down moves it by at most 29 mV with 1 pF on ibias, a figure that holds only for power-downs shorter than the hold time. With less capacitance on ibias the wake moves the pad further, because the charge that the vbp line dumps on the pin then moves the pin further. After a longer power-down, or after power-up or a long reset, the tap wakes with C_c empty, and the pad climbs towards the driver's V_GS first, by up to 248 mV at slow_cold with 5 pF, so a tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released. A start-up that lifts out1 before the driver takes the pad brought this to 105 mV on the schematic and is not in this release (Design failures, section 40). With the pad held at vdd the powered-down tap sinks 52 nA at fast_hot, above the 50 nA that its own row holds inside the input range.
 
 The secondary ESD clamp is two dpantenna diodes of 1.26 by 27.78 um behind R_iso, one from out to vdd and one with its p+ on vss and its well on out, in a ring of substrate ties. The kit's own secondary protection puts a dantenna on the vss side, but the dantenna model stops ngspice transients when its reverse voltage passes 3 n V_T, inside the input range (Design failures, section 27). R_iso carries about 0.7 mA for each volt between the pad and out. Within the kit's rating of rppd (1.2 mA for each um of width, 11 years at 105 C) the pad may stand at most 4.1 V above vdd continuously, 5.2 V at the lowest supply. Operating points, crossings, held-boost margins and run times are in the Run record.
 

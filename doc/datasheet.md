@@ -181,7 +181,7 @@ Wake-up after 3 us of power-down:
 | fast_hot | 0.1 V | 1.73 | 13.6 | 1.91 | 21.5 | 2.50 | 16.8 |
 | fast_hot | VDD - 0.65 V | 3.33 | 2.4 | 2.90 | 16.5 | 3.69 | 12.5 |
 
-Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to 248 mV at slow_cold. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most 29 mV (slow_hot) with 1 pF on ibias. With less capacitance on ibias the wake moves the pad further, because the pin then takes less of the charge that the vbp line dumps on it. A tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released.
+Waking after power-up to a node at 0.1 V, the pad first climbs towards the driver's V_GS and then falls back, by up to 248 mV at slow_cold. After power-up C_c holds no charge, and out1 follows out up until the driver turns on. In power-down a switch in series with C_c opens, so C_c keeps the charge of the running tap, and waking after 3 us of power-down moves the pad by at most 29 mV (slow_hot) with 1 pF on ibias. With less capacitance on ibias the wake moves the pad further, because the charge that the vbp line dumps on the pin then moves the pin further. A tester must read the pad no earlier than the wake-up time after the clock edge that registers pd released.
 
 C_c keeps its charge only as long as the off devices around its plates allow. The hold bench powers the running tap down with 5 pF at the pad and gives the time for the voltage across C_c to move by 10 mV, with the node at each end of the range, extrapolated from the droop of its last 5 us where its 20 us run does not get there. With a node at the top of the range the held voltage is negative, so C_c's top plate follows the pad below vss as the pad decays, until the C_c switch's drain junction conducts. The table below gives the hold time in us, extracted bias, core and iso. The shortest is 2.9 us at fast_hot. After a power-down longer than the hold time the tap is in its power-up state, so the first wake's excursion above stands for every long power-down, and the figures of the second wake hold only for power-downs shorter than the hold time.
 
